@@ -1,0 +1,47 @@
+# doublet-phase build and test
+
+CONFIG := signoff/pulse_dll.toml
+SIGNOFF := signoff
+export TMPDIR ?= /tmp
+
+.PHONY: all typical test unit pulse_map check_generated accuracy signoff pending clean
+
+all: pulse_map
+
+# Regenerate the synthesised code mapping
+pulse_map:
+	tclsh scripts/synth_pulse_map.tcl
+
+# Fail when the committed netlist differs from a fresh synthesis
+check_generated: pulse_map
+	git diff --exit-code -- cells/pulse_map.sp
+
+# Typical-corner lock and pulse runs
+typical:
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at fref=4e8,start=0
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at fref=2e8,start=0
+	$(SIGNOFF) sim $(CONFIG) pulse --corner tt
+
+# Step accuracy of the DNL bench against a 1 ps step
+accuracy:
+	$(SIGNOFF) sim $(CONFIG) dnl --corner tt --at accuracy=1
+
+# Project tests
+unit:
+	tclsh tests/measure_test.tcl
+	sh tests/run_pulse_map.sh
+
+# Everything CI runs: own tests, the whole sign-off, then the open items
+test: unit check_generated
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,124 @@
+Lock of the delay-locked loop from reset or from a control rail
+
+.param fref=400e6 start=0
+.param period={1/fref}
+.param tmax={period/125}
+.param tstop={60*period}
+.param range1={fref > 240e6 ? vdd : 0}
+.param range0={(fref > 175e6 && fref < 240e6) || fref > 340e6 ? vdd : 0}
+
+.include cells/dll_core.sp
+
+.include benches/selector_input_load.sp
+
+* supply, bias and pins
+.if (start == 0)
+vsupply vdd 0 pwl(0 0 2n {vdd})
+venable enable_source 0 pwl(0 0 {5*period} 0 {5*period+50p} {vdd})
+.else
+vsupply vdd 0 {vdd}
+venable enable_source 0 {vdd}
+.endif
+renable enable_source enable 50
+iref vdd iref 10u
+vrange1 range1_source 0 {range1}
+rrange1 range1_source range1 50
+vrange0 range0_source 0 {range0}
+rrange0 range0_source range0 50
+
+* reference at 45% duty through 50 ohm
+vref ref_source 0 pulse(0 {vdd} {period/2} 50p 50p {0.45*period-50p} {period})
+rref ref_source ref 50
+
+xcore ref iref enable range1 range0
++ ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_p8 ph_p9 ph_p10 ph_p11 ph_p12 ph_p13
++ ph_p14 ph_p15 ph_p16 ph_p17 ph_p18 ph_p19 ph_p20 ph_p21 ph_p22 ph_p23 ph_p24 ph_p25 ph_p26
++ ph_p27 ph_p28 ph_p29 ph_p30 ph_p31 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 ph_n8
++ ph_n9 ph_n10 ph_n11 ph_n12 ph_n13 ph_n14 ph_n15 ph_n16 ph_n17 ph_n18 ph_n19 ph_n20 ph_n21
++ ph_n22 ph_n23 ph_n24 ph_n25 ph_n26 ph_n27 ph_n28 ph_n29 ph_n30 ph_n31
++ vdd 0 dll_core
+
+xload_p0 ph_p0 vdd 0 selector_input_load
+xload_n0 ph_n0 vdd 0 selector_input_load
+xload_p1 ph_p1 vdd 0 selector_input_load
+xload_n1 ph_n1 vdd 0 selector_input_load
+xload_p2 ph_p2 vdd 0 selector_input_load
+xload_n2 ph_n2 vdd 0 selector_input_load
+xload_p3 ph_p3 vdd 0 selector_input_load
+xload_n3 ph_n3 vdd 0 selector_input_load
+xload_p4 ph_p4 vdd 0 selector_input_load
+xload_n4 ph_n4 vdd 0 selector_input_load
+xload_p5 ph_p5 vdd 0 selector_input_load
+xload_n5 ph_n5 vdd 0 selector_input_load
+xload_p6 ph_p6 vdd 0 selector_input_load
+xload_n6 ph_n6 vdd 0 selector_input_load
+xload_p7 ph_p7 vdd 0 selector_input_load
+xload_n7 ph_n7 vdd 0 selector_input_load
+xload_p8 ph_p8 vdd 0 selector_input_load
+xload_n8 ph_n8 vdd 0 selector_input_load
+xload_p9 ph_p9 vdd 0 selector_input_load
+xload_n9 ph_n9 vdd 0 selector_input_load
+xload_p10 ph_p10 vdd 0 selector_input_load
+xload_n10 ph_n10 vdd 0 selector_input_load
+xload_p11 ph_p11 vdd 0 selector_input_load
+xload_n11 ph_n11 vdd 0 selector_input_load
+xload_p12 ph_p12 vdd 0 selector_input_load
+xload_n12 ph_n12 vdd 0 selector_input_load
+xload_p13 ph_p13 vdd 0 selector_input_load
+xload_n13 ph_n13 vdd 0 selector_input_load
+xload_p14 ph_p14 vdd 0 selector_input_load
+xload_n14 ph_n14 vdd 0 selector_input_load
+xload_p15 ph_p15 vdd 0 selector_input_load
+xload_n15 ph_n15 vdd 0 selector_input_load
+xload_p16 ph_p16 vdd 0 selector_input_load
+xload_n16 ph_n16 vdd 0 selector_input_load
+xload_p17 ph_p17 vdd 0 selector_input_load
+xload_n17 ph_n17 vdd 0 selector_input_load
+xload_p18 ph_p18 vdd 0 selector_input_load
+xload_n18 ph_n18 vdd 0 selector_input_load
+xload_p19 ph_p19 vdd 0 selector_input_load
+xload_n19 ph_n19 vdd 0 selector_input_load
+xload_p20 ph_p20 vdd 0 selector_input_load
+xload_n20 ph_n20 vdd 0 selector_input_load
+xload_p21 ph_p21 vdd 0 selector_input_load
+xload_n21 ph_n21 vdd 0 selector_input_load
+xload_p22 ph_p22 vdd 0 selector_input_load
+xload_n22 ph_n22 vdd 0 selector_input_load
+xload_p23 ph_p23 vdd 0 selector_input_load
+xload_n23 ph_n23 vdd 0 selector_input_load
+xload_p24 ph_p24 vdd 0 selector_input_load
+xload_n24 ph_n24 vdd 0 selector_input_load
+xload_p25 ph_p25 vdd 0 selector_input_load
+xload_n25 ph_n25 vdd 0 selector_input_load
+xload_p26 ph_p26 vdd 0 selector_input_load
+xload_n26 ph_n26 vdd 0 selector_input_load
+xload_p27 ph_p27 vdd 0 selector_input_load
+xload_n27 ph_n27 vdd 0 selector_input_load
+xload_p28 ph_p28 vdd 0 selector_input_load
+xload_n28 ph_n28 vdd 0 selector_input_load
+xload_p29 ph_p29 vdd 0 selector_input_load
+xload_n29 ph_n29 vdd 0 selector_input_load
+xload_p30 ph_p30 vdd 0 selector_input_load
+xload_n30 ph_n30 vdd 0 selector_input_load
+xload_p31 ph_p31 vdd 0 selector_input_load
+xload_n31 ph_n31 vdd 0 selector_input_load
+
+* start from a control rail
+.if (start == -1)
+.ic v(xcore.ctrl_p)={vdd-0.3} v(xcore.ctrl_n)=0.3 v(xcore.sum_p)={vdd/2} v(xcore.sum_n)={vdd/2}
+.endif
+.if (start == 1)
+.ic v(xcore.ctrl_p)=0.3 v(xcore.ctrl_n)={vdd-0.3} v(xcore.sum_p)={vdd/2} v(xcore.sum_n)={vdd/2}
+.endif
+
+.tran {tmax} {tstop} 0 {tmax}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xcore.s_p) v(xcore.s_n) v(xcore.e_p) v(xcore.e_n) v(xcore.ctrl_p) v(xcore.ctrl_n) v(xcore.sum_p) v(xcore.sum_n)
+run
+wrdata lock.dat v(xcore.s_p) v(xcore.s_n) v(xcore.e_p) v(xcore.e_n) v(xcore.ctrl_p) v(xcore.ctrl_n) v(xcore.sum_p) v(xcore.sum_n)
+.endc
+
+.end

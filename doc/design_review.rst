@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan of the pulse-position generator was reviewed before any circuit was
+drawn, by reading and hand calculation only. Each finding below names the case
+that broke the plan, how serious it is, what changed, and the bench, row or
+printed figure that covers it. A second review of the plan raised three more
+cases (C1 to C3 at the end). Rows are the sign-off rows of
+``signoff/pulse_dll.toml`` and its included limits; project rows are marked
+as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The line copied the reference duty to every tap, so at 45% duty an
+       AND-NOT combiner ended a 16-step pulse 1.6 LSB early.
+     - serious
+     - Duty latch in ref_receiver, set by ref and reset by phi12, and (after
+       C2) an edge combiner that uses rising edges only.
+     - pulse bench at 55% duty with W = 15 and 16 (function rows); lock bench
+       at 45% duty
+   * - R2
+     - Guard taps phi11 and phi23 left a band near 1.4 T where neither flag
+       was set, and a start from the slow rail stopped there.
+     - serious
+     - Guard samples phi11 (long, priority) and phi19 (short), which switch at
+       1.14 T and 0.89 T with restored duty.
+     - lock_range from the slow rail (start = +1) at every corner
+   * - R3
+     - A detector pair in triode joined sum_p and sum_n through about
+       2 kOhm, and the resulting leak needed 18 ps of static error at ff_hot.
+     - serious
+     - Common-gate cascodes between each pair and the summing nodes.
+     - static_phase_error at 200 MHz at ff_hot; ``sum_diff_mv`` printed by the
+       lock bench
+   * - R4
+     - With NMOS and PMOS pairs both on S and E, zero common-mode charge
+       needed Ip = In/2, and a saturated detector then moved the summing nodes
+       23 mV a cycle against an 80 mV margin.
+     - serious
+     - PMOS pair on S_n and E_n with crossed drains, so both pairs conduct
+       together with In = Ip; a slow common-mode loop trims mismatch only.
+     - project row summing_node_excursion (``sum_cm_excursion_mv``, 80 mV);
+       project row detector_cm_phase_margin
+   * - R5
+     - With post at phi33 the detector saturated at half rate on the fast
+       side, and a 200 MHz start from the fast rail took about 240 ns.
+     - serious
+     - post = phi35 with five post-cursor cells, 4 steps either side of E.
+     - lock_range, static_phase_error and control_ripple from the fast rail
+       (start = -1); ``lock_time_ns`` printed for every start
+   * - R6
+     - The simulation budget assumed a free time step; the accuracy a 5 ps
+       step gives would have cost about 41 CPU minutes a lock run.
+     - serious
+     - Maximum step T/125, 60-period runs, taps loaded by the gates they drive
+       only.
+     - accuracy run of the DNL bench against a 1 ps step; CPU time of every
+       bench in the README; CI time
+   * - R7
+     - Planted faults caught by lock rows rerun 18 lock runs each, past the CI
+       limit.
+     - serious
+     - Faults aim at short rows (integrator phase margin, model agreement,
+       logic bench, LVS).
+     - [[fault]] entries, not built yet (pending)
+   * - R8
+     - Loop gain counted one pair; with both pairs it reached 0.61 at ff_hot
+       and overshot by about 40%.
+     - minor
+     - G = 0.3 at the largest-gain corner; every pole above 100 MHz in the
+       lowest band.
+     - project row lock_overshoot (``overshoot_pct``, 10%)
+   * - R9
+     - An NMOS transconductor can only sink, so the fine current flowed the
+       wrong way into the vbn diode.
+     - minor
+     - PMOS mirror in starve_bias turns the sunk fine current around.
+     - DNL search reaching D = T; lock runs from both rails
+   * - R10
+     - A 250 ns lock run could not show the 400 ns lock-time limit.
+     - minor
+     - Runs of 60 reference periods with a 10-period measurement window.
+     - lock_time
+   * - R11
+     - A fine range of 0 to 1 times the band current gave no margin over the
+       corner spread.
+     - minor
+     - Fine current up to 1.5 times the band current.
+     - lock_range at 200 and 400 MHz at every corner; 150 MHz stretch rows
+   * - R12
+     - Feedforward contention was missing from the power budget.
+     - minor
+     - Cell power budgeted from its simulated supply charge.
+     - power row
+   * - R13
+     - The static-error budget was given at one frequency only.
+     - minor
+     - Budget stated at 200 and 400 MHz.
+     - static_phase_error at 200 and 400 MHz
+   * - C1
+     - With enable low and the 200 MHz band selected, a 400 MHz reference
+       can leave the duty latch set with every tap high, so phi12 never rises
+       again and the loop never starts.
+     - serious
+     - The latch is cleared while enable is low, and a reference edge that
+       finds it still set with phi12 high clears it.
+     - stuck-latch run of ref_receiver (see the C1 note in the README)
+   * - C2
+     - The duty latch's reset path (tap buffer and latch) lengthens the high
+       time by a fixed delay, so a 16-step pulse from an AND-NOT combiner has
+       no slack, and moving the reset tap only fixes one frequency.
+     - serious
+     - The edge combiner places both edges from rising tap edges through
+       matched paths, so tap duty places no edge.
+     - project row function_200mhz (pulse bench at 200 MHz) beside the
+       400 MHz function rows
+   * - C3
+     - A pulse that is swallowed (W = 1 at ss_cold) adds no edge, so it adds
+       no error and the function row could pass.
+     - serious
+     - The pulse figure requires one full-swing pulse every period in every
+       code window, and reports 16 LSB otherwise.
+     - ``edge_error_lsb`` and ``missing_pulses`` of the pulse bench; tests of
+       the edge measurement

@@ -1,0 +1,139 @@
+# Phase-step DNL of the line with the control found by a secant search
+
+source [file join [file dirname [info script]] measure.tcl]
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "dnl_search: $name is not set"
+    }
+    return $::env($name)
+}
+
+set root [pwd]
+set folder [setting SIGNOFF_DIR]
+set header [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+set supply [setting SIGNOFF_VDD]
+set frequency 400e6
+set period [expr {1.0 / $frequency}]
+set periods 8
+set accuracy [expr {[info exists env(SIGNOFF_ACCURACY)] && $env(SIGNOFF_ACCURACY) == 1}]
+set taps {}
+for {set k 0} {$k < 32} {incr k} {lappend taps $k}
+
+# Write and run one deck at a held control
+proc simulate {name control step all_taps} {
+    global root folder header netlist supply period periods taps
+    set vectors [list v(s_p) v(s_n) v(e_p) v(e_n)]
+    if {$all_taps} {
+        foreach k $taps {lappend vectors v(ph_p$k) v(ph_n$k)}
+    }
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle "Line delay at control $control"
+    puts $handle ".include $header"
+    puts $handle ".include $netlist"
+    puts $handle ".param control=$control period=$period"
+    puts $handle ".include [file join $root benches dnl_line.sp]"
+    puts $handle ".tran $step [expr {$periods * $period}] 0 $step"
+    puts $handle ".control"
+    puts $handle "set wr_singlescale"
+    puts $handle "set wr_vecnames"
+    puts $handle "save [join $vectors]"
+    puts $handle "run"
+    puts $handle "rusage totalcputime"
+    puts $handle "wrdata [file join $folder $name.dat] [join $vectors]"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    puts "dnl_search: $name at control [format %.5f $control] V"
+    if {[catch {exec ngspice -b $deck > [file join $folder $name.log] 2>@1} message]} {
+        error "dnl_search: ngspice failed on $name: $message"
+    }
+    return [measure::read_table [file join $folder $name.dat]]
+}
+
+proc edges_of {table positive negative} {
+    set times [measure::column $table time]
+    set diff [measure::difference [measure::column $table $positive] [measure::column $table $negative]]
+    return [measure::crossings $times $diff 0.0 rise]
+}
+
+# Delay from S to E of the last edge through the line
+proc line_delay {table} {
+    global period
+    set times [measure::column $table time]
+    set figures [measure::lock_figures [edges_of $table v(s_p) v(s_n)] [edges_of $table v(e_p) v(e_n)] \
+        $period 0 [lindex $times end] 1e-12 2]
+    return [expr {[dict get $figures delay_periods] * $period}]
+}
+
+# S and the 32 tap edges of the last whole period
+proc tap_edges {table} {
+    set s_edges [edges_of $table v(s_p) v(s_n)]
+    set e_edges [edges_of $table v(e_p) v(e_n)]
+    set launch {}
+    foreach edge $s_edges {
+        if {$edge < [lindex $e_edges end]} {set launch $edge}
+    }
+    set edges [list $launch]
+    for {set k 0} {$k < 32} {incr k} {
+        set found {}
+        foreach edge [edges_of $table v(ph_p$k) v(ph_n$k)] {
+            if {$edge > $launch} {set found $edge; break}
+        }
+        if {$found eq ""} {
+            error "dnl_search: tap $k has no edge after S at $launch"
+        }
+        lappend edges $found
+    }
+    return $edges
+}
+
+set step [expr {$period / 125}]
+set limit [expr {$supply - 0.6}]
+
+# Compare the chosen step with a 1 ps step at one held control
+if {$accuracy} {
+    set chosen [measure::dnl [tap_edges [simulate accuracy_chosen 0.0 $step 1]]]
+    set fine [measure::dnl [tap_edges [simulate accuracy_fine 0.0 1e-12 1]]]
+    set worst 0.0
+    foreach coarse_step [dict get $chosen steps] fine_step [dict get $fine steps] {
+        set worst [expr {max($worst, abs($coarse_step - $fine_step))}]
+    }
+    puts [format "accuracy_step_ps = %.3f" [expr {$step * 1e12}]]
+    puts [format "accuracy_worst_step_ps = %.4f" [expr {$worst * 1e12}]]
+    puts [format "accuracy_line_delay_ps = %.3f" [expr {32 * ([dict get $chosen mean] - [dict get $fine mean]) * 1e12}]]
+    exit 0
+}
+
+# Search the control for D = T
+set x0 0.0
+set f0 [expr {[line_delay [simulate search0 $x0 $step 0]] - $period}]
+set x1 [expr {$f0 > 0 ? 0.2 : -0.2}]
+set f1 [expr {[line_delay [simulate search1 $x1 $step 0]] - $period}]
+set iteration 1
+while {abs($f1) > 0.5e-12} {
+    incr iteration
+    if {$iteration > 8} {
+        error "dnl_search: no control found for D = T after 8 runs (last error [expr {$f1 * 1e12}] ps)"
+    }
+    set x2 [measure::secant_next $x0 $f0 $x1 $f1]
+    set x2 [expr {max(-$limit, min($limit, $x2))}]
+    set x0 $x1
+    set f0 $f1
+    set x1 $x2
+    set f1 [expr {[line_delay [simulate search$iteration $x1 $step 0]] - $period}]
+    puts [format "dnl_search: control %.5f V gives D - T = %.3f ps" $x1 [expr {$f1 * 1e12}]]
+}
+
+# Step delays at the found control
+set result [measure::dnl [tap_edges [simulate final $x1 $step 1]]]
+set index 0
+foreach tap_step [dict get $result steps] {
+    puts [format "dnl_search: step %2d %.3f ps" $index [expr {$tap_step * 1e12}]]
+    incr index
+}
+puts [format "control_v = %.5f" $x1]
+puts [format "mean_step_ps = %.4f" [expr {[dict get $result mean] * 1e12}]]
+puts [format "dnl_lsb = %.5f" [dict get $result dnl]]

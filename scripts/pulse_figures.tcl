@@ -1,0 +1,74 @@
+# Pulse-edge figures from a pulse run
+
+source [file join [file dirname [info script]] measure.tcl]
+
+proc setting {name default} {
+    if {![info exists ::env($name)]} {
+        return $default
+    }
+    if {![string is double -strict $::env($name)]} {
+        error "pulse_figures: $name is not a number"
+    }
+    return $::env($name)
+}
+
+# Ideal start and end taps of a width and centre code
+proc code_taps {width centre} {
+    set steps [expr {$width + 1}]
+    set start [expr {($centre - $steps / 2) % 32}]
+    set end [expr {($centre + ($steps + 1) / 2) % 32}]
+    return [list $start $end]
+}
+
+# Value of a bus at one time, from its bit columns
+proc bus_value {table bits time supply} {
+    set times [measure::column $table time]
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0} {
+        error "pulse_figures: no sample at $time"
+    }
+    set value 0
+    foreach bit $bits {
+        set level [lindex [measure::column $table $bit] $index]
+        set value [expr {2 * $value + ($level > $supply / 2)}]
+    }
+    return $value
+}
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set frequency [setting SIGNOFF_FREF 400e6]
+set supply [setting SIGNOFF_VDD {}]
+if {$supply eq ""} {
+    error "pulse_figures: SIGNOFF_VDD is not set"
+}
+set period [expr {1.0 / $frequency}]
+set first_code [expr {44 * $period}]
+set codes_every [expr {4 * $period}]
+
+puts "pulse_figures: reading [file join $folder pulse.dat]"
+set table [measure::read_table [file join $folder pulse.dat]]
+set times [measure::column $table time]
+set diff [measure::difference [measure::column $table v(pulse_p)] [measure::column $table v(pulse_n)]]
+set ref_edges [measure::crossings $times [measure::column $table v(ref)] [expr {$supply / 2}] rise]
+set end_time [lindex $times end]
+
+# One window a code, skipping the period after each change
+set windows {}
+for {set from $first_code} {$from + $codes_every <= $end_time + 1e-15} {set from [expr {$from + $codes_every}]} {
+    set middle [expr {$from + 0.5 * $codes_every}]
+    set width [bus_value $table {v(width3) v(width2) v(width1) v(width0)} $middle $supply]
+    set centre [bus_value $table {v(centre4) v(centre3) v(centre2) v(centre1) v(centre0)} $middle $supply]
+    lassign [code_taps $width $centre] start end
+    puts "pulse_figures: width $width centre $centre, taps $start to $end"
+    lappend windows [list [expr {$from + $period}] [expr {$from + $codes_every}] $start $end]
+}
+if {[llength $windows] == 0} {
+    error "pulse_figures: the run ends before the first code"
+}
+
+set result [measure::edge_error $times $diff $ref_edges $period $windows [expr {0.8 * $supply}]]
+if {[dict get $result missing] > 0} {
+    puts "pulse_figures: [dict get $result missing] code windows lack a full pulse every period, counted as 16 LSB"
+}
+puts [format "edge_error_lsb = %.4f" [dict get $result error_lsb]]
+puts [format "missing_pulses = %d" [dict get $result missing]]
