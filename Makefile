@@ -10,7 +10,7 @@ all: pulse_map
 
 # Regenerate the synthesised code mapping
 pulse_map:
-	tclsh scripts/synth_pulse_map.tcl
+	yosys -q -c scripts/synth_pulse_map.tcl
 
 # Fail when the committed netlist differs from a fresh synthesis
 check_generated: pulse_map

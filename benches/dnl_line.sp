@@ -1,12 +1,5 @@
 * Line under a held control
 
-.include cells/ref_receiver.sp
-.include cells/delay_line.sp
-.include cells/starve_bias.sp
-.include cells/transconductor.sp
-.include cells/bias_gen.sp
-.include benches/selector_input_load.sp
-
 * supply, bias and pins
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}

@@ -34,6 +34,8 @@ proc simulate {name control step all_taps} {
     puts $handle ".include $header"
     puts $handle ".include $netlist"
     puts $handle ".param control=$control period=$period"
+    puts $handle ".include [file join $root cells delay_line.sp]"
+    puts $handle ".include [file join $root benches selector_input_load.sp]"
     puts $handle ".include [file join $root benches dnl_line.sp]"
     puts $handle ".tran $step [expr {$periods * $period}] 0 $step"
     puts $handle ".control"
