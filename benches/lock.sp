@@ -7,6 +7,7 @@ Lock of the delay-locked loop from reset or from a control rail
 .param range1={fref > 240e6 ? vdd : 0}
 .param range0={(fref > 175e6 && fref < 240e6) || fref > 340e6 ? vdd : 0}
 
+.include cells/delay_line.sp
 .include cells/dll_core.sp
 
 .include benches/selector_input_load.sp
@@ -103,12 +104,12 @@ xload_n30 ph_n30 vdd 0 selector_input_load
 xload_p31 ph_p31 vdd 0 selector_input_load
 xload_n31 ph_n31 vdd 0 selector_input_load
 
-* start from a control rail
-.if (start == -1)
-.ic v(xcore.ctrl_p)={vdd-0.3} v(xcore.ctrl_n)=0.3 v(xcore.sum_p)={vdd/2} v(xcore.sum_n)={vdd/2}
-.endif
-.if (start == 1)
-.ic v(xcore.ctrl_p)=0.3 v(xcore.ctrl_n)={vdd-0.3} v(xcore.sum_p)={vdd/2} v(xcore.sum_n)={vdd/2}
+* start from a control rail: -1 is the fast rail, +1 the slow one
+.param rail_offset={start*(vdd/2 - 0.3)}
+.if (start == 0)
+.else
+.ic v(xcore.ctrl_p)={vdd/2 - rail_offset} v(xcore.ctrl_n)={vdd/2 + rail_offset}
++ v(xcore.sum_p)={vdd/2} v(xcore.sum_n)={vdd/2}
 .endif
 
 .tran {tmax} {tstop} 0 {tmax}

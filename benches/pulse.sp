@@ -7,6 +7,7 @@ Whole pulse-position generator from reset, with width and centre codes
 .param range1={fref > 240e6 ? vdd : 0}
 .param range0={(fref > 175e6 && fref < 240e6) || fref > 340e6 ? vdd : 0}
 
+.include cells/delay_line.sp
 .include cells/dll_core.sp
 .include cells/pulse_dll.sp
 

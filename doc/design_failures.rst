@@ -17,3 +17,25 @@ in its drain stack that the diode lacked. The mirrors now use unit devices
 has the same series switch as the segments. The ratios then held within 2%
 across tt, ss_cold and ff_hot in a DC run of bias_gen alone; the absolute
 currents still move by about 10% across corners (see the README).
+
+Wide single-finger devices
+--------------------------
+
+The same cause showed in the loop blocks: in the kit models a PMOS of
+25/0.5 um drawn as one finger carried about 5 uA where five fingers of 5 um
+carried 24 uA, and a 20 um NMOS finger was superlinear (57 uA against 30 uA
+for five 4 um fingers). Every mirror in the detector, guard and integrator
+therefore sets ``ng`` so that all its devices share one finger width, and
+bias_gen uses unit devices with a count.
+
+Detector with switched tails
+----------------------------
+
+The first phase_detector switched its tails off outside the window. The
+tail and pair nodes then floated between windows, and on the next opening
+they gave charge of the wrong sign, or almost no gain near lock. The tails
+and two dummy halves now run all the time, and the window (a NAND3 of pre,
+post and enable) steers the pair currents either through the cascodes into
+the summing nodes or into a dump cascode. The falling edges of S and E no
+longer reach the summing nodes. The cost is power: the detector draws
+113 uW at tt against the 0.1 mW planned for it.
