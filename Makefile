@@ -4,22 +4,26 @@ CONFIG := signoff/pulse_dll.toml
 SIGNOFF := signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all typical test unit pulse_map check_generated accuracy signoff pending clean
+.PHONY: all typical test unit pulse_map phase_selector check_generated accuracy signoff clean
 
-all: pulse_map
+all: pulse_map phase_selector
 
 # Regenerate the synthesised code mapping
 pulse_map:
 	yosys -q -c scripts/synth_pulse_map.tcl
 
-# Fail when the committed netlist differs from a fresh synthesis
-check_generated: pulse_map
-	git diff --exit-code -- cells/pulse_map.sp
+# Regenerate the selector tree
+phase_selector:
+	python3 scripts/gen_phase_selector.py cells/phase_selector.sp
+
+# Fail when a committed netlist differs from a fresh generation
+check_generated: pulse_map phase_selector
+	git diff --exit-code -- cells/pulse_map.sp cells/phase_selector.sp
 
 # Typical-corner lock and pulse runs
 typical:
-	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at fref=4e8,start=0
-	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at fref=2e8,start=0
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at fref=4e8 --at start=0
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at fref=2e8 --at start=0
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt
 
 # Step accuracy of the DNL bench against a 1 ps step
@@ -38,10 +42,6 @@ test: unit check_generated
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
-
-pending:
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

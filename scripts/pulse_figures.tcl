@@ -52,7 +52,10 @@ set diff [measure::difference [measure::column $table v(pulse_p)] [measure::colu
 set ref_edges [measure::crossings $times [measure::column $table v(ref)] [expr {$supply / 2}] rise]
 set end_time [lindex $times end]
 
-# One window a code, skipping the period after each change
+# One window a code, skipping two periods after each change
+
+# An edge can leave the line up to about one period plus the selector latency after its
+# reference edge, so the first two periods after a change may still carry the old code.
 set windows {}
 for {set from $first_code} {$from + $codes_every <= $end_time + 1e-15} {set from [expr {$from + $codes_every}]} {
     set middle [expr {$from + 0.5 * $codes_every}]
@@ -60,7 +63,7 @@ for {set from $first_code} {$from + $codes_every <= $end_time + 1e-15} {set from
     set centre [bus_value $table {v(centre4) v(centre3) v(centre2) v(centre1) v(centre0)} $middle $supply]
     lassign [code_taps $width $centre] start end
     puts "pulse_figures: width $width centre $centre, taps $start to $end"
-    lappend windows [list [expr {$from + $period}] [expr {$from + $codes_every}] $start $end]
+    lappend windows [list [expr {$from + 2 * $period}] [expr {$from + $codes_every}] $start $end]
 }
 if {[llength $windows] == 0} {
     error "pulse_figures: the run ends before the first code"
