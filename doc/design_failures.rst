@@ -14,9 +14,14 @@ current was 30% high. The wide single-finger devices and the band segments
 of other widths did not track the 4 um diode, and each segment had a switch
 in its drain stack that the diode lacked. The mirrors now use unit devices
 (2/1 um PMOS, 0.5/2 um NMOS) multiplied by a count, and the reference diode
-has the same series switch as the segments. The ratios then held within 2%
-across tt, ss_cold and ff_hot in a DC run of bias_gen alone; the absolute
-currents still move by about 10% across corners (see the README).
+has the same series switch as the segments. The ratios between outputs then
+held within 2%, but the gain from the 10 uA input to the outputs still moved
+from +3% at ss_cold to +31% at ff_hot. The unit NMOS runs at 0.25 uA, deep in
+weak inversion, where the 0.3 V between the diode's drain and the segments'
+drains changes the current that much. Every NMOS branch is now cascoded at
+the same density from one long bias diode. In a DC run of bias_gen alone
+(outputs held at their working voltages) the band current in the 400 MHz band
+was 72.9, 69.3 and 75.9 uA at tt, ss_cold and ff_hot against 70 uA.
 
 Wide single-finger devices
 --------------------------
