@@ -13,15 +13,17 @@ Lock of the delay-locked loop from reset or from a control rail
 .include benches/selector_input_load.sp
 
 * supply, bias and pins
+* The bench current ramps with the supply, as a real reference does.
 .if (start == 0)
 vsupply vdd 0 pwl(0 0 2n {vdd})
+iref vdd iref pwl(0 0 2n 10u)
 venable enable_source 0 pwl(0 0 {5*period} 0 {5*period+50p} {vdd})
 .else
 vsupply vdd 0 {vdd}
+iref vdd iref 10u
 venable enable_source 0 {vdd}
 .endif
 renable enable_source enable 50
-iref vdd iref 10u
 vrange1 range1_source 0 {range1}
 rrange1 range1_source range1 50
 vrange0 range0_source 0 {range0}

@@ -12,10 +12,11 @@ Whole pulse-position generator from reset, with width and centre codes
 .include cells/pulse_dll.sp
 
 * supply, bias and pins
+* The bench current ramps with the supply, as a real reference does.
 vsupply vdd 0 pwl(0 0 2n {vdd})
+iref vdd iref pwl(0 0 2n 10u)
 venable enable_source 0 pwl(0 0 {5*period} 0 {5*period+50p} {vdd})
 renable enable_source enable 50
-iref vdd iref 10u
 vrange1 range1_source 0 {range1}
 rrange1 range1_source range1 50
 vrange0 range0_source 0 {range0}

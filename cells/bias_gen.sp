@@ -3,56 +3,58 @@
 .subckt bias_gen iref range1 range0 iband itc ipd iguard iota vdd vss
 
 * bench current input
-* Unit NMOS of 0.5/2 um at 0.25 uA, deep in weak inversion. Every branch is cascoded at the
-* same current density, because the drains would otherwise sit 0.3 V apart and the mirror
-* ratios moved by up to 30% between corners.
-xmn_ref ref_drain iref vss vss sg13_lv_nmos w=0.5u l=2u m=40
-xmn_ref_cas iref cascode ref_drain vss sg13_lv_nmos w=1u l=0.5u m=40
+* unit NMOS of 0.3/0.5 um at 0.25 uA; a plain diode, so the pin has a path to ground at power-up
+xmn_ref iref iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=40
 
-* cascode bias
-* a long diode at about eight times the unit density puts the mains 0.1 to 0.15 V above ground
-xmp_cas_source cascode ota_diode vdd vdd sg13_lv_pmos w=0.5u l=4u
-xmn_cas_diode cascode cascode vss vss sg13_lv_nmos w=0.5u l=8u
+* cascode bias, one main and one cascode replica in series
+* The outputs' mains then sit at the diode's own drain voltage at every corner, where they
+* were 0.3 V apart and the ratios moved by up to 30% in weak inversion.
+* It is fed from the input diode without a cascode, so that it cannot wait on itself at power-up.
+xmn_cas_feed cascode_feed iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=40
+xmp_cas_feed cascode_feed cascode_feed vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
+xmp_cas_source cascode cascode_feed vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
+xmn_cas_replica cascode cascode replica vss sg13_lv_nmos w=0.3u l=0.3u m=40
+xmn_main_replica replica replica vss vss sg13_lv_nmos w=0.3u l=0.5u m=40
 
 * band segments into the master diode
 * 21, 9, 20 and 20 units give 5.25, 7.5, 10.25 and 17.5 uA, a quarter of the band
 * current that the line needs in the 150, 200, 280 and 400 MHz bands
-xmn_base base_drain iref vss vss sg13_lv_nmos w=0.5u l=2u m=21
-xmn_base_cas base_top cascode base_drain vss sg13_lv_nmos w=1u l=0.5u m=21
+xmn_base base_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=21
+xmn_base_cas base_top cascode base_drain vss sg13_lv_nmos w=0.3u l=0.3u m=21
 xmn_base_sw master vdd base_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_r0 r0_drain iref vss vss sg13_lv_nmos w=0.5u l=2u m=9
-xmn_r0_cas r0_top cascode r0_drain vss sg13_lv_nmos w=1u l=0.5u m=9
+xmn_r0 r0_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=9
+xmn_r0_cas r0_top cascode r0_drain vss sg13_lv_nmos w=0.3u l=0.3u m=9
 xmn_r0_sw master range0 r0_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_r1 r1_drain iref vss vss sg13_lv_nmos w=0.5u l=2u m=20
-xmn_r1_cas r1_top cascode r1_drain vss sg13_lv_nmos w=1u l=0.5u m=20
+xmn_r1 r1_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=20
+xmn_r1_cas r1_top cascode r1_drain vss sg13_lv_nmos w=0.3u l=0.3u m=20
 xmn_r1_sw master range1 r1_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_both both_drain iref vss vss sg13_lv_nmos w=0.5u l=2u m=20
-xmn_both_cas both_top cascode both_drain vss sg13_lv_nmos w=1u l=0.5u m=20
+xmn_both both_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=20
+xmn_both_cas both_top cascode both_drain vss sg13_lv_nmos w=0.3u l=0.3u m=20
 xmn_both_sw1 both_mid range1 both_top vss sg13_lv_nmos w=2u l=0.13u
 xmn_both_sw0 master range0 both_mid vss sg13_lv_nmos w=2u l=0.13u
 
 * master diode, 17.5 uA in the 400 MHz band
-* unit PMOS of 2/1 um, so each output ratio below is a count
-xmp_master master master vdd vdd sg13_lv_pmos w=2u l=1u m=7
+* unit PMOS of 0.5/0.5 um, so each output ratio below is a count
+xmp_master master master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=7
 
 * band-scaled outputs
 * ipd and iguard at 2/7 of the master, 5 uA in the 400 MHz band
-xmp_ipd ipd master vdd vdd sg13_lv_pmos w=2u l=1u m=2
-xmp_iguard iguard master vdd vdd sg13_lv_pmos w=2u l=1u m=2
+xmp_ipd ipd master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=2
+xmp_iguard iguard master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=2
 * itc at 1.5 times the band current, 105 uA in the 400 MHz band
-xmp_itc itc master vdd vdd sg13_lv_pmos w=2u l=1u m=42
+xmp_itc itc master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=42
 
 * band current, sunk from the starve mirror
 * 4 times the master: 70 uA in the 400 MHz band
-xmp_band band_diode master vdd vdd sg13_lv_pmos w=2u l=1u m=7
+xmp_band band_diode master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=7
 xmn_band_diode band_diode band_diode vss vss sg13_lv_nmos w=2u l=2u m=1
 xmn_band iband band_diode vss vss sg13_lv_nmos w=2u l=2u m=4
 
 * integrator bias, 10 uA in every band
-xmn_ota ota_drain iref vss vss sg13_lv_nmos w=0.5u l=2u m=40
-xmn_ota_cas ota_diode cascode ota_drain vss sg13_lv_nmos w=1u l=0.5u m=40
-xmp_ota_diode ota_diode ota_diode vdd vdd sg13_lv_pmos w=2u l=1u m=2
-xmp_ota iota ota_diode vdd vdd sg13_lv_pmos w=2u l=1u m=2
+xmn_ota ota_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=40
+xmn_ota_cas ota_diode cascode ota_drain vss sg13_lv_nmos w=0.3u l=0.3u m=40
+xmp_ota_diode ota_diode ota_diode vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
+xmp_ota iota ota_diode vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
 
 * local routing
 xw_master master vss cparasitic c=3f

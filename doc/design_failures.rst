@@ -44,3 +44,19 @@ post and enable) steers the pair currents either through the cascodes into
 the summing nodes or into a dump cascode. The falling edges of S and E no
 longer reach the summing nodes. The cost is power: the detector draws
 113 uW at tt against the 0.1 mW planned for it.
+
+Bias that waited on itself
+--------------------------
+
+The cascoded bias_gen first took its cascode bias from the integrator's own
+PMOS mirror, which only conducts once the cascodes do, so at ss_cold it never
+started within 30 ns of a supply ramp, and the input node, loaded by 150 unit
+gates of 0.5/2 um, took over 20 ns to charge from the 10 uA input. The cascode
+bias now comes from an uncascoded branch of the input diode, the units are
+0.3/0.5 um NMOS and 0.5/0.5 um PMOS, and the reference diode has no device in
+series, so the pin always has a path to ground. In a transient of bias_gen
+alone after a 2 ns ramp of the supply and the input current, the band current
+reached 97% of its final value at 12 ns at tt, 98% at 10 ns at ff_hot and 52%
+at 12 ns at ss_cold (fully settled at 20 ns). An ideal input current that
+does not ramp with the supply gave a meaningless operating point (the pin at
+5.3 V with the supply at zero), so the benches ramp it with the supply.
