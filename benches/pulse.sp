@@ -3,7 +3,7 @@ Whole pulse-position generator from reset, with width and centre codes
 .param fref=400e6
 .param period={1/fref}
 .param tmax={period/125}
-.param tstop={64*period}
+.param tstop={52*period}
 .param range1={fref > 240e6 ? vdd : 0}
 .param range0={(fref > 175e6 && fref < 240e6) || fref > 340e6 ? vdd : 0}
 
@@ -26,10 +26,10 @@ rrange0 range0_source range0 50
 vref ref_source 0 pulse(0 {vdd} {period/2} 50p 50p {0.55*period-50p} {period})
 rref ref_source ref 50
 
-* codes, one every four periods once the loop has locked
+* codes, one every three periods once the loop has locked
 * width 0 centre 5 (W = 1), 14 and 10 (W = 15), 15 and 20 (W = 16),
 * 4 and 26 (odd W = 5), 6 and 1 (W = 7, wrapping through phase 0)
-.param t0={44*period} t1={48*period} t2={52*period} t3={56*period} t4={60*period}
+.param t0={37*period} t1={40*period} t2={43*period} t3={46*period} t4={49*period}
 vwidth3 width3_source 0 pwl(0 0 {t0} 0 {t0+50p} 0 {t1} 0 {t1+50p} {vdd} {t2} {vdd} {t2+50p} {vdd} {t3} {vdd} {t3+50p} 0 {t4} 0 {t4+50p} 0)
 vwidth2 width2_source 0 pwl(0 0 {t0} 0 {t0+50p} 0 {t1} 0 {t1+50p} {vdd} {t2} {vdd} {t2+50p} {vdd} {t3} {vdd} {t3+50p} {vdd} {t4} {vdd} {t4+50p} {vdd})
 vwidth1 width1_source 0 pwl(0 0 {t0} 0 {t0+50p} 0 {t1} 0 {t1+50p} {vdd} {t2} {vdd} {t2+50p} {vdd} {t3} {vdd} {t3+50p} 0 {t4} 0 {t4+50p} {vdd})
@@ -57,15 +57,13 @@ cload_p pulse_p 0 20f
 cload_n pulse_n 0 20f
 
 .tran {tmax} {tstop} 0 {tmax}
-.meas tran supply_current avg i(vsupply) from={tstop-20n} to={tstop}
-.meas tran power_mw param='-supply_current*vdd*1e3'
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pulse_p) v(pulse_n) v(ref) v(width3) v(width2) v(width1) v(width0) v(centre4) v(centre3) v(centre2) v(centre1) v(centre0) i(vsupply)
 run
-wrdata pulse.dat v(pulse_p) v(pulse_n) v(ref) v(width3) v(width2) v(width1) v(width0) v(centre4) v(centre3) v(centre2) v(centre1) v(centre0)
+wrdata pulse.dat v(pulse_p) v(pulse_n) v(ref) v(width3) v(width2) v(width1) v(width0) v(centre4) v(centre3) v(centre2) v(centre1) v(centre0) i(vsupply)
 .endc
 
 .end

@@ -42,8 +42,8 @@ if {$supply eq ""} {
     error "pulse_figures: SIGNOFF_VDD is not set"
 }
 set period [expr {1.0 / $frequency}]
-set first_code [expr {44 * $period}]
-set codes_every [expr {4 * $period}]
+set first_code [expr {37 * $period}]
+set codes_every [expr {3 * $period}]
 
 puts "pulse_figures: reading [file join $folder pulse.dat]"
 set table [measure::read_table [file join $folder pulse.dat]]
@@ -73,5 +73,13 @@ set result [measure::edge_error $times $diff $ref_edges $period $windows [expr {
 if {[dict get $result missing] > 0} {
     puts "pulse_figures: [dict get $result missing] code windows lack a full pulse every period, counted as 16 LSB"
 }
+# Supply power over the last 20 ns
+set supply_current [measure::average $times [measure::column $table i(vsupply)] [expr {$end_time - 20e-9}] $end_time]
+set power [expr {-$supply_current * $supply}]
+if {$power <= 0} {
+    error "pulse_figures: the supply delivers no power ($power W)"
+}
+
 puts [format "edge_error_lsb = %.4f" [dict get $result error_lsb]]
+puts [format "power_mw = %.4f" [expr {$power * 1e3}]]
 puts [format "missing_pulses = %d" [dict get $result missing]]
