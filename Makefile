@@ -4,9 +4,9 @@ CONFIG := signoff/pulse_dll.toml
 SIGNOFF := signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all typical test unit pulse_map phase_selector check_generated accuracy signoff clean
+.PHONY: all typical test unit pulse_map phase_selector line check_generated accuracy signoff clean
 
-all: pulse_map phase_selector
+all: pulse_map phase_selector line
 
 # Regenerate the synthesised code mapping
 pulse_map:
@@ -16,9 +16,13 @@ pulse_map:
 phase_selector:
 	python3 scripts/gen_phase_selector.py cells/phase_selector.sp
 
+# Regenerate the line cells from their size table
+line:
+	python3 scripts/gen_line.py cells
+
 # Fail when a committed netlist differs from a fresh generation
-check_generated: pulse_map phase_selector
-	git diff --exit-code -- cells/pulse_map.sp cells/phase_selector.sp
+check_generated: pulse_map phase_selector line
+	git diff --exit-code -- cells
 
 # Typical-corner lock and pulse runs
 typical:

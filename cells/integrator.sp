@@ -3,40 +3,60 @@
 
 * bias diode with cascode offset
 * 20k of rppd lifts the cascode gate 0.2 V above vbn, the drain room of the bottom sources.
-xmbias vbn vbn vss vss sg13_lv_nmos w=10u l=1u ng=4     $ 10 uA, 2.5/1 um fingers shared by every NMOS mirror and cascode
+* The mirrors use 0.5 um channels to keep the gate load on the 10 uA bias lines small.
+xmbias vbn vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=2     $ 10 uA, 2.5/0.5 um fingers shared by every NMOS mirror and cascode
 xrbn iota vbn vss rppd w=0.5u l=39u                     $ 20k, 0.2 V cascode room at 10 uA
 xw1 iota vss cparasitic c=2f
 
 * PMOS bias and cascode offset
-xmpsink vbpc vbn vss vss sg13_lv_nmos w=10u l=1u ng=4 $ copies iota into the PMOS diode
-xrbp vbp vbpc vss rppd w=0.5u l=29u                     $ 15k, 0.15 V room for the top sources
-xmpbias vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=4    $ 10 uA, 2.5/1 um fingers, long for output resistance
+xmpsink vbpc vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=2  $ copies iota into the PMOS diode
+xrbp vbp vbpc vss rppd w=0.5u l=39u                     $ 20k, 0.2 V room for the top sources
+xmpbias vbp vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2   $ 10 uA, 2.5/0.5 um fingers shared by every PMOS source
 
-* input pair and tail
-xmtail tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=8  $ 20 uA, low drain room under the 0.54 V input
-xminp fold_p sum_p tail vss sg13_lv_nmos w=8u l=0.5u ng=2 $ weak inversion, gm about 0.2 mS, small gate load
-xminn fold_n sum_n tail vss sg13_lv_nmos w=8u l=0.5u ng=2 $ matched to xminp
+* input pair, split tails and degeneration
+* The tails carry 30 uA each so the OTA can sink or source most of the 31 uA that the detector and
+* guard steer; the resistor between the sources sets gm to about 0.34 mS, so steady slewing
+* currents hold the summing nodes within about 60 mV.
+xmtailp tail_p vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=6 $ 30 uA, low drain room under the 0.54 V input
+xmtailn tail_n vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=6 $ matched to xmtailp
+xrdeg tail_p tail_n vss rppd w=0.5u l=3u               $ 1.5k, sets gm and a 0.1 V linear range
+xminp fold_p sum_p tail_p vss sg13_lv_nmos w=24u l=0.5u ng=8 $ near weak inversion, leaves the tail about 0.1 V at ss_cold
+xminn fold_n sum_n tail_n vss sg13_lv_nmos w=24u l=0.5u ng=8 $ matched to xminp
 
 * top sources, fixed part
-xmtopp fold_p vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=4 $ 10 uA of the 20 uA fold current
-xmtopn fold_n vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=4 $ matched to xmtopp
+xmtopp fold_p vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 $ 28 uA; the CMFB part carries the corner spread of the fold mirrors
+xmtopn fold_n vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 $ matched to xmtopp
 
 * top sources, common-mode controlled part
-xmcmp fold_p cmr vdd vdd sg13_lv_pmos w=10u l=1u ng=4 $ 10 uA, half the fold current
-xmcmn fold_n cmr vdd vdd sg13_lv_pmos w=10u l=1u ng=4 $ matched to xmcmp
+xmcmp fold_p cmr vdd vdd sg13_lv_pmos w=15u l=0.5u ng=6 $ 30 uA, three times xmcmd; more costs CMFB margin at ff_hot
+xmcmn fold_n cmr vdd vdd sg13_lv_pmos w=15u l=0.5u ng=6 $ matched to xmcmp
 
-* output cascodes
-xmpcp ctrl_p vbpc fold_p vdd sg13_lv_pmos w=10u l=0.25u ng=2 $ short channel, fold pole well above the loop crossing
-xmpcn ctrl_n vbpc fold_n vdd sg13_lv_pmos w=10u l=0.25u ng=2 $ matched to xmpcp
-xmncp ctrl_p iota bot_p vss sg13_lv_nmos w=10u l=1u ng=4 $ same density as xmbias, VGS tracks vbn
-xmncn ctrl_n iota bot_n vss sg13_lv_nmos w=10u l=1u ng=4 $ matched to xmncp
-xmbotp bot_p vbn vss vss sg13_lv_nmos w=10u l=1u ng=4 $ 10 uA output branch
-xmbotn bot_n vbn vss vss sg13_lv_nmos w=10u l=1u ng=4 $ matched to xmbotp
+* output cascodes and reset cut-off
+* In reset the series switches float both output branches, so the reset divider alone sets the
+* control level while the OTA bias is still coming up.
+xmsfp fold_p enable_b fcas_p vdd sg13_lv_pmos w=8u l=0.13u   $ about 10 mV at 30 uA
+xmsfn fold_n enable_b fcas_n vdd sg13_lv_pmos w=8u l=0.13u   $ matched to xmsfp
+xmpcp ctrl_p vbpc fcas_p vdd sg13_lv_pmos w=12u l=0.25u ng=2 $ short channel, fold pole well above the loop crossing
+xmpcn ctrl_n vbpc fcas_n vdd sg13_lv_pmos w=12u l=0.25u ng=2 $ matched to xmpcp
+xmncp ctrl_p iota ncas_p vss sg13_lv_nmos w=15u l=0.5u ng=6 $ same density as xmbias, VGS tracks vbn
+xmncn ctrl_n iota ncas_n vss sg13_lv_nmos w=15u l=0.5u ng=6 $ matched to xmncp
+xmsbp ncas_p enable bot_p vss sg13_lv_nmos w=4u l=0.13u     $ about 10 mV at 30 uA
+xmsbn ncas_n enable bot_n vss sg13_lv_nmos w=4u l=0.13u     $ matched to xmsbp
+xmbotp bot_p vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=6 $ 30 uA output branch
+xmbotn bot_n vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=6 $ matched to xmbotp
 
 * mid-supply reference
-xrrt vdd vref vss rhigh w=0.5u l=101u                   $ 300k, 2 uA divider
-xrrb vref vss vss rhigh w=0.5u l=101u                   $ matched to xrrt
-xcref vref vss cap_cmim w=6u l=6u                       $ 55 fF supply filter
+xrrt vdd vref vss rppd w=0.5u l=120u                    $ 60k, 10 uA divider; rppd, as rhigh's own capacitance is slow
+xrrb vref vss vss rppd w=0.5u l=120u                    $ matched to xrrt
+xcref vref vss cap_cmim w=3u l=3u                       $ 14 fF supply filter
+
+* reset divider
+* Only in reset; it holds both controls and summing nodes, about 0.7 pF with the transconductor
+* gates, at mid-supply within a few ns of the supply ramp.
+xmrsp rtop enable vdd vdd sg13_lv_pmos w=8u l=0.13u     $ 0.2k, small beside 6k
+xrrst rtop vref vss rppd w=0.5u l=12u                   $ 6k, 3k source with xrrsb
+xrrsb vref rbot vss rppd w=0.5u l=12u                   $ matched to xrrst
+xmrsn rbot enable_b vss vss sg13_lv_nmos w=4u l=0.13u   $ matched on-resistance to xmrsp
 
 * common-mode error amplifier
 * Two degenerated pairs compare each output with vref and add their reference-side currents,
@@ -47,11 +67,11 @@ xmcnp vdd ctrl_n ctc vss sg13_lv_nmos w=5u l=1u          $ matched to xmcap
 xmcnr cmr vref ctd vss sg13_lv_nmos w=5u l=1u            $ matched to xmcap
 xrda cta ctb vss rppd w=0.5u l=29u                      $ 15k, both pairs saturate alike past 0.2 V of swing
 xrdb ctc ctd vss rppd w=0.5u l=29u                      $ matched to xrda
-xmta cta vbn vss vss sg13_lv_nmos w=5u l=1u ng=2         $ 5 uA split tail
-xmtb ctb vbn vss vss sg13_lv_nmos w=5u l=1u ng=2         $ 5 uA split tail
-xmtc ctc vbn vss vss sg13_lv_nmos w=5u l=1u ng=2         $ 5 uA split tail
-xmtd ctd vbn vss vss sg13_lv_nmos w=5u l=1u ng=2         $ 5 uA split tail
-xmcmd cmr cmr vdd vdd sg13_lv_pmos w=10u l=1u ng=4       $ 10 uA nominal, same fingers as xmcmp
+xmta cta vbn vss vss sg13_lv_nmos w=2.5u l=0.5u          $ 5 uA split tail
+xmtb ctb vbn vss vss sg13_lv_nmos w=2.5u l=0.5u          $ 5 uA split tail
+xmtc ctc vbn vss vss sg13_lv_nmos w=2.5u l=0.5u          $ 5 uA split tail
+xmtd ctd vbn vss vss sg13_lv_nmos w=2.5u l=0.5u          $ 5 uA split tail
+xmcmd cmr cmr vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2      $ 10 uA nominal, same fingers as xmcmp
 
 * integrating capacitors
 xw2 sum_p vss cparasitic c=2f
@@ -62,8 +82,16 @@ xcintn ctrl_n sum_n cap_cmim w=18u l=18u                $ matched to xcintp
 * reset switches
 xminv enable_b enable vss vss sg13_lv_nmos w=0.5u l=0.13u   $ minimum inverter, static control
 xmipv enable_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u     $ minimum inverter, static control
-xmsnp ctrl_p enable_b sum_p vss sg13_lv_nmos w=1u l=0.13u   $ small, adds only a few fF across Cint
-xmspp ctrl_p enable sum_p vdd sg13_lv_pmos w=1u l=0.13u     $ small, adds only a few fF across Cint
-xmsnn ctrl_n enable_b sum_n vss sg13_lv_nmos w=1u l=0.13u   $ matched to xmsnp
-xmspn ctrl_n enable sum_n vdd sg13_lv_pmos w=1u l=0.13u     $ matched to xmspp
+* Both halves are barely on at mid-supply at ss_cold, so they are wide enough to settle about
+* 0.3 pF of control load within a few ns there.
+xmsnp ctrl_p enable_b sum_p vss sg13_lv_nmos w=4u l=0.13u   $ 0.54 V of gate drive at ss_cold, a few fF across Cint
+xmspp ctrl_p enable sum_p vdd sg13_lv_pmos w=4u l=0.13u     $ 0.54 V of gate drive at ss_cold, a few fF across Cint
+xmsnn ctrl_n enable_b sum_n vss sg13_lv_nmos w=4u l=0.13u   $ matched to xmsnp
+xmspn ctrl_n enable sum_n vdd sg13_lv_pmos w=4u l=0.13u     $ matched to xmspp
+
+* hold the summing nodes at vref
+xmrnp sum_p enable_b vref vss sg13_lv_nmos w=4u l=0.13u     $ as xmsnp; off, it sees only the OTA input error
+xmrpp sum_p enable vref vdd sg13_lv_pmos w=4u l=0.13u       $ as xmspp; off, it sees only the OTA input error
+xmrnn sum_n enable_b vref vss sg13_lv_nmos w=4u l=0.13u     $ matched to xmrnp
+xmrpn sum_n enable vref vdd sg13_lv_pmos w=4u l=0.13u       $ matched to xmrpp
 .ends integrator

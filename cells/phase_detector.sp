@@ -6,32 +6,35 @@
 * sit one tail VGS above vss at every corner and band. ipd drops 0.15 V across rppd for the dummy gate.
 xmnd vbn vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=5      $ 5 uA, 1 um fingers shared by every NMOS mirror
 xrnd ipd vbn vss rppd w=0.5u l=58u                      $ 30k, dummy gate 0.15 V above vbn
-xcnb vbn vss cap_cmim w=8u l=8u                         $ 100 fF, holds vbn against tail kicks
+xcnb vbn vss cap_cmim w=4u l=4u                         $ 25 fF; more would hold start-up back by tens of ns
 xw1 ipd vss cparasitic c=2f
 xmnrs vcn vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2     $ 2 uA into the NMOS cascode replica
 xmnrc vcn vcn nrd vss sg13_lv_nmos w=1u l=0.5u          $ cascode replica at two thirds of their density
 xmnrd nrd nrd vss vss sg13_lv_nmos w=1u l=0.5u          $ one tail finger at 2x density, drains clear of the dummy gate
-xcnc vcn vss cap_cmim w=6u l=6u                         $ 55 fF, holds the cascode gates
+xcnc vcn vss cap_cmim w=3u l=3u                         $ 14 fF, holds the cascode gates
 
 * PMOS bias, fixed part
-xmfix vdp vbn vss vss sg13_lv_nmos w=3u l=0.5u ng=3     $ 3 uA fixed share of the 5 uA PMOS reference
+xmfix vdp vbn vss vss sg13_lv_nmos w=3u l=0.5u ng=3     $ 3 uA, runs about 25% high at its 0.6 V drain, and the PMOS window is wider
 xrpd vbp vdp vss rppd w=0.5u l=58u                      $ 30k, dummy gate 0.15 V below vbp
 xmpd vbp vbp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5      $ 5 uA, 1 um fingers shared by every PMOS mirror
-xcpb vbp vdd cap_cmim w=8u l=8u                         $ 100 fF, holds vbp against tail kicks
+xcpb vbp vdd cap_cmim w=4u l=4u                         $ 25 fF; more would hold start-up back by tens of ns
 xmprs vcp vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=2     $ 2 uA out of the PMOS cascode replica
 xmprc vcp vcp prd vdd sg13_lv_pmos w=2u l=0.5u          $ cascode replica at two thirds of their density
 xmprd prd prd vdd vdd sg13_lv_pmos w=1u l=0.5u          $ one tail finger at 2x density, drains clear of the dummy gate
-xcpc vcp vdd cap_cmim w=6u l=6u                         $ 55 fF, holds the cascode gates
+xcpc vcp vdd cap_cmim w=3u l=3u                         $ 14 fF, holds the cascode gates
 
 * common-mode trim of the PMOS current
-* The reference side feeds the PMOS diode, so a high summing-node common mode lowers Ip.
-xrrt vdd vref vss rhigh w=0.5u l=202u                   $ 600k, 1 uA divider at vdd/2
-xrrb vref vss vss rhigh w=0.5u l=202u                   $ matched to xrrt
-xcref vref vss cap_cmim w=6u l=6u                       $ 55 fF supply filter
-xmcmt cmtail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4  $ 4 uA, trim range +-2 uA of 5 uA
-xmcsp vdd sum_p cmtail vss sg13_lv_nmos w=2u l=0.5u ng=2 $ half of the sense device, small summing-node load
-xmcsn vdd sum_n cmtail vss sg13_lv_nmos w=2u l=0.5u ng=2 $ matched to xmcsp
+* The reference side draws from the PMOS diode and the sense side, mirrored, feeds it, so a high
+* summing-node common mode lowers Ip and the balanced trim adds nothing to the reference.
+xrrt vdd vref vss rppd w=0.5u l=120u                    $ 60k, 10 uA divider; rppd, as rhigh's own capacitance is slow
+xrrb vref vss vss rppd w=0.5u l=120u                    $ matched to xrrt
+xcref vref vss cap_cmim w=3u l=3u                       $ 14 fF supply filter
+xmcmt cmtail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4  $ 4 uA, trim range +-4 uA of 5 uA
+xmcsp cms sum_p cmtail vss sg13_lv_nmos w=2u l=0.5u ng=2 $ half of the sense device, small summing-node load
+xmcsn cms sum_n cmtail vss sg13_lv_nmos w=2u l=0.5u ng=2 $ matched to xmcsp
 xmcr vdp vref cmtail vss sg13_lv_nmos w=4u l=0.5u ng=4  $ equals xmcsp plus xmcsn
+xmcsd cms cms vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2     $ 2 uA diode, pole far above the trim crossing
+xmcso vdp cms vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2     $ returns the sense current to the reference
 
 * window logic
 * A NAND3 and two inverters form the window; their delay only shifts the 4-step margins.
