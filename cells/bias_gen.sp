@@ -33,14 +33,34 @@ xmn_both_cas both_top cascode both_drain vss sg13_lv_nmos w=0.3u l=0.3u m=20
 xmn_both_sw1 both_mid range1 both_top vss sg13_lv_nmos w=2u l=0.13u
 xmn_both_sw0 master range0 both_mid vss sg13_lv_nmos w=2u l=0.13u
 
+* detector segments into their own diode
+* The line's delay per control volt grows about as 1/f^2 down the bands, so the detector
+* current falls as f^2 to hold the loop gain: 6, 4, 14 and 20 units give 1.5, 2.5, 5 and 10 uA.
+xmn_pd_base pd_base_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=6
+xmn_pd_base_cas pd_base_top cascode pd_base_drain vss sg13_lv_nmos w=0.3u l=0.3u m=6
+xmn_pd_base_sw pd_master vdd pd_base_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_pd_r0 pd_r0_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=4
+xmn_pd_r0_cas pd_r0_top cascode pd_r0_drain vss sg13_lv_nmos w=0.3u l=0.3u m=4
+xmn_pd_r0_sw pd_master range0 pd_r0_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_pd_r1 pd_r1_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=14
+xmn_pd_r1_cas pd_r1_top cascode pd_r1_drain vss sg13_lv_nmos w=0.3u l=0.3u m=14
+xmn_pd_r1_sw pd_master range1 pd_r1_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_pd_both pd_both_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=20
+xmn_pd_both_cas pd_both_top cascode pd_both_drain vss sg13_lv_nmos w=0.3u l=0.3u m=20
+xmn_pd_both_sw1 pd_both_mid range1 pd_both_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_pd_both_sw0 pd_master range0 pd_both_mid vss sg13_lv_nmos w=2u l=0.13u
+xmp_pd_master pd_master pd_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
+
 * master diode, 17.5 uA in the 400 MHz band
 * unit PMOS of 0.5/0.5 um, so each output ratio below is a count
 xmp_master master master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=7
 
 * band-scaled outputs
-* ipd and iguard at 2/7 of the master, 5 uA in the 400 MHz band
-xmp_ipd ipd master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=2
+* iguard at 2/7 of the master, 5 uA in the 400 MHz band
 xmp_iguard iguard master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=2
+
+* detector current, a quarter of its diode: 2.5 uA in the 400 MHz band
+xmp_ipd ipd pd_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=1
 * itc at 1.5 times the band current, 105 uA in the 400 MHz band
 xmp_itc itc master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=42
 
