@@ -56,11 +56,14 @@ xmp_pd_master pd_master pd_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
 xmp_master master master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=7
 
 * band-scaled outputs
-* iguard at 2/7 of the master, 5 uA in the 400 MHz band
-xmp_iguard iguard master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=2
 
 * detector current, a quarter of its diode: 2.5 uA in the 400 MHz band
 xmp_ipd ipd pd_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=1
+
+* guard current, about an eighth of its diode: 1.25 uA in the 400 MHz band
+* The line answers the control about two periods late, so a faster slew overshoots the
+* detector's window and the guard then limit-cycles between its two flags.
+xmp_iguard iguard pd_master vdd vdd sg13_lv_pmos w=0.5u l=1u m=1
 * itc at 1.5 times the band current, 105 uA in the 400 MHz band
 xmp_itc itc master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=42
 

@@ -70,24 +70,33 @@ proc line_delay {table} {
     return [expr {[dict get $figures delay_periods] * $period}]
 }
 
-# S and the 32 tap edges of the last whole period
+# The 33 tap edges of the last whole period, from tap 31 of the edge before
+#
+# S and E pass one more buffer than the taps, so the chain starts at tap 31 one period back.
+# Each tap's edge is the first after the previous tap's, since the edge launched one period
+# earlier reaches tap k before this one reaches tap k - 1.
 proc tap_edges {table} {
-    set s_edges [edges_of $table v(s_p) v(s_n)]
-    set e_edges [edges_of $table v(e_p) v(e_n)]
-    set launch {}
-    foreach edge $s_edges {
-        if {$edge < [lindex $e_edges end]} {set launch $edge}
+    global period
+    set times [measure::column $table time]
+    set start {}
+    foreach edge [edges_of $table v(ph_p31) v(ph_n31)] {
+        if {$edge < [lindex $times end] - 1.2 * $period} {set start $edge}
     }
-    set edges [list $launch]
+    if {$start eq ""} {
+        error "dnl_search: no edge at tap 31 a period before the end of the run"
+    }
+    set edges [list $start]
+    set previous $start
     for {set k 0} {$k < 32} {incr k} {
         set found {}
         foreach edge [edges_of $table v(ph_p$k) v(ph_n$k)] {
-            if {$edge > $launch} {set found $edge; break}
+            if {$edge > $previous} {set found $edge; break}
         }
         if {$found eq ""} {
-            error "dnl_search: tap $k has no edge after S at $launch"
+            error "dnl_search: tap $k has no edge after [format %.4g $previous]"
         }
         lappend edges $found
+        set previous $found
     }
     return $edges
 }
