@@ -60,3 +60,41 @@ reached 97% of its final value at 12 ns at tt, 98% at 10 ns at ff_hot and 52%
 at 12 ns at ss_cold (fully settled at 20 ns). An ideal input current that
 does not ramp with the supply gave a meaningless operating point (the pin at
 5.3 V with the supply at zero), so the benches ramp it with the supply.
+
+Detector without current for 40 ns after enable
+-----------------------------------------------
+
+In the first whole-loop run at tt and 400 MHz the line sat 136 ps short for
+ten periods after enable while the control hardly moved. The detector's pair
+drains sat at 20 to 50 mV: its cascode bias was still charging 40 ns after
+the supply ramp, because each bias node carried a 55 to 100 fF holding
+capacitor fed by 2 to 5 uA, one after another (vbn, then vbp, then the
+cascode gates). The holding capacitors are now 25 fF on vbn and vbp and 14 fF
+on the cascode gates. The stability rows stayed met (detector common-mode
+margin 71 degrees at ff_hot).
+
+Loop gain six times higher in the low band
+------------------------------------------
+
+With the detector current scaled in proportion to the band frequency, the
+loop locked at 400 MHz but limit-cycled at 200 MHz, with the control swinging
+by 0.3 V. The line's delay per control volt (KDL) was 4.2 ns/V at 400 MHz and
+about 23 ns/V at 200 MHz at tt, since the delay goes as 1/I and the fixed
+degeneration of the transconductor gives a current step per volt that does
+not scale with the band. The loop gain (In + Ip) KDL / Cint was therefore
+about 1.2 at 200 MHz. bias_gen now gives the detector its own segments that
+fall as the square of the band frequency (2.8, 1.3, 0.65 and 0.39 uA into
+ipd at tt for the 400, 280, 200 and 150 MHz bands), which puts the loop gain
+near 0.2 in both bands.
+
+Guard limit cycle
+-----------------
+
+From either control rail the guard slewed the control by about 90 mV a
+period, and near lock that moved the line by 0.13 T a period. The line
+answers the control about two periods late (the starve bias poles are near
+60 to 80 MHz, and the guard decides once a period), so the control
+overshot the detector's window and the guard then drove it back from the
+other flag, a limit cycle of about 13 periods. The guard current now comes
+from the detector's segments at about a quarter of its former value
+(1.6 uA into iguard at tt in the 400 MHz band).
