@@ -226,6 +226,15 @@ for k, a in aux.items():
         L.append(f"xwa{a}_{s} {a}_{s} vss cparasitic c=5f")
 L.append("")
 
+L.append("* dummy gates on e for the guard's clock gates on s")
+L.append("* The guard's two flip-flops hang eight gates on each side of S. Without their twin on E,")
+L.append("* the slower S edge moved the detector's balance point by about 20 ps.")
+for s_ in "pn":
+    for j in range(4):
+        L.append(f"xmde{s_}{j}n vss e_{s_} vss vss sg13_lv_nmos w=0.5u l=0.13u")
+        L.append(f"xmde{s_}{j}p vdd e_{s_} vdd vdd sg13_lv_pmos w=1u l=0.13u")
+L.append("")
+
 L.append("* reset buffer")
 L.append(f"* Take the latch reset straight from c{rk}, ahead of phi12 by the buffer and latch delay. A minimum")
 L.append(f"* first stage loads c{rk} about as much as the wire it replaces, so its step stays equal to the rest.")
