@@ -122,6 +122,7 @@ set wr_vecnames
 save v(xcore.s_p) v(xcore.s_n) v(xcore.e_p) v(xcore.e_n) v(xcore.ctrl_p) v(xcore.ctrl_n) v(xcore.sum_p) v(xcore.sum_n)
 run
 wrdata lock.dat v(xcore.s_p) v(xcore.s_n) v(xcore.e_p) v(xcore.e_n) v(xcore.ctrl_p) v(xcore.ctrl_n) v(xcore.sum_p) v(xcore.sum_n)
+rusage time
 .endc
 
 .end

@@ -64,6 +64,7 @@ set wr_vecnames
 save v(pulse_p) v(pulse_n) v(ref) v(width3) v(width2) v(width1) v(width0) v(centre4) v(centre3) v(centre2) v(centre1) v(centre0) i(vsupply)
 run
 wrdata pulse.dat v(pulse_p) v(pulse_n) v(ref) v(width3) v(width2) v(width1) v(width0) v(centre4) v(centre3) v(centre2) v(centre1) v(centre0) i(vsupply)
+rusage time
 .endc
 
 .end

@@ -60,10 +60,13 @@ xmp_master master master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=7
 * detector current, a quarter of its diode: 2.5 uA in the 400 MHz band
 xmp_ipd ipd pd_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=1
 
-* guard current, about an eighth of its diode: 1.25 uA in the 400 MHz band
+* guard current, 1.6 uA in the 400 MHz band and 0.5 uA in the 200 MHz band
 * The line answers the control about two periods late, so a faster slew overshoots the
-* detector's window and the guard then limit-cycles between its two flags.
-xmp_iguard iguard pd_master vdd vdd sg13_lv_pmos w=0.5u l=1u m=1
+* detector's window and the guard then limit-cycles between its two flags. Part of it
+* follows the detector's f^2 scaling and part the band's f, so the low band still crosses
+* its wider control range within the lock run.
+xmp_iguard_square iguard pd_master vdd vdd sg13_lv_pmos w=0.5u l=1.6u m=1
+xmp_iguard_linear iguard master vdd vdd sg13_lv_pmos w=0.5u l=3u m=1
 * itc at 1.5 times the band current, 105 uA in the 400 MHz band
 xmp_itc itc master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=42
 

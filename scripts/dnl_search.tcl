@@ -43,7 +43,7 @@ proc simulate {name control step all_taps} {
     puts $handle "set wr_vecnames"
     puts $handle "save [join $vectors]"
     puts $handle "run"
-    puts $handle "rusage totalcputime"
+    puts $handle "rusage time"
     puts $handle "wrdata [file join $folder $name.dat] [join $vectors]"
     puts $handle ".endc"
     puts $handle ".end"
@@ -104,20 +104,6 @@ proc tap_edges {table} {
 set step [expr {$period / 125}]
 set limit [expr {$supply - 0.6}]
 
-# Compare the chosen step with a 1 ps step at one held control
-if {$accuracy} {
-    set chosen [measure::dnl [tap_edges [simulate accuracy_chosen 0.0 $step 1]]]
-    set fine [measure::dnl [tap_edges [simulate accuracy_fine 0.0 1e-12 1]]]
-    set worst 0.0
-    foreach coarse_step [dict get $chosen steps] fine_step [dict get $fine steps] {
-        set worst [expr {max($worst, abs($coarse_step - $fine_step))}]
-    }
-    puts [format "accuracy_step_ps = %.3f" [expr {$step * 1e12}]]
-    puts [format "accuracy_worst_step_ps = %.4f" [expr {$worst * 1e12}]]
-    puts [format "accuracy_line_delay_ps = %.3f" [expr {32 * ([dict get $chosen mean] - [dict get $fine mean]) * 1e12}]]
-    exit 0
-}
-
 # Search the control for D = T
 set x0 0.0
 set f0 [expr {[line_delay [simulate search0 $x0 $step 0]] - $period}]
@@ -136,6 +122,20 @@ while {abs($f1) > 0.5e-12} {
     set x1 $x2
     set f1 [expr {[line_delay [simulate search$iteration $x1 $step 0]] - $period}]
     puts [format "dnl_search: control %.5f V gives D - T = %.3f ps" $x1 [expr {$f1 * 1e12}]]
+}
+
+# Compare the chosen step with a 1 ps step at the found control
+if {$accuracy} {
+    set chosen [measure::dnl [tap_edges [simulate accuracy_chosen $x1 $step 1]]]
+    set fine [measure::dnl [tap_edges [simulate accuracy_fine $x1 1e-12 1]]]
+    set worst 0.0
+    foreach coarse_step [dict get $chosen steps] fine_step [dict get $fine steps] {
+        set worst [expr {max($worst, abs($coarse_step - $fine_step))}]
+    }
+    puts [format "accuracy_step_ps = %.3f" [expr {$step * 1e12}]]
+    puts [format "accuracy_worst_step_ps = %.4f" [expr {$worst * 1e12}]]
+    puts [format "accuracy_line_delay_ps = %.3f" [expr {32 * ([dict get $chosen mean] - [dict get $fine mean]) * 1e12}]]
+    exit 0
 }
 
 # Step delays at the found control
