@@ -98,3 +98,27 @@ overshot the detector's window and the guard then drove it back from the
 other flag, a limit cycle of about 13 periods. The guard current now comes
 from the detector's segments at about a quarter of its former value
 (1.6 uA into iguard at tt in the 400 MHz band).
+
+200 MHz from the fast control rail
+----------------------------------
+
+At tt the line's delay at the fast rail of the 200 MHz band is only 0.41 T,
+and the delay per control volt is about five times larger near lock than near
+that rail, so a guard current that crosses the range quickly overshoots the
+detector's window near lock. Three guard settings were run, each from both
+rails and from reset at 200 MHz (lock bench, tt, 60 periods):
+
+1. Guard current proportional to the band frequency (5.8 uA at 400 MHz,
+   2.5 uA at 200 MHz): limit cycle, the control swinging by 0.3 V, D/T
+   between 0.73 and 1.23 from every start.
+2. Guard current falling as the square of the band frequency (1.6 uA at
+   400 MHz, 0.32 uA at 200 MHz): locked from reset (3.0 ps) and from the slow
+   rail (D/T 0.9967, 31 ps), but from the fast rail D/T was still 1.13 at the
+   end of the run.
+3. Half of each (1.6 uA at 400 MHz, 0.52 uA at 200 MHz), which stays in the
+   design: from reset 2.9 ps and 148 ns, from the slow rail D/T 0.998 and
+   16.7 ps, from the fast rail D/T 1.046 at the end of the run.
+
+The fast-rail start at 200 MHz therefore still misses lock_range at tt. A
+guard whose slew follows the line's local gain (for example a current that
+scales with the starve current) is the next step; it is not built.
