@@ -22,8 +22,10 @@ as such.
      - The line copied the reference duty to every tap, so at 45% duty an
        AND-NOT combiner ended a 16-step pulse 1.6 LSB early.
      - serious
-     - Duty latch in ref_receiver, set by ref and reset by phi12, and (after
-       C2) an edge combiner that uses rising edges only.
+     - Duty latch in ref_receiver, set by ref and reset from the output of
+       cell 8, four cells ahead of phi12 to make up for the reset path's own
+       delay at 400 MHz, and (after C2) an edge combiner that uses rising
+       edges only.
      - pulse bench at 55% duty with W = 15 and 16 (function rows); lock bench
        at 45% duty
    * - R2
@@ -111,8 +113,12 @@ as such.
        again and the loop never starts.
      - serious
      - The latch is cleared while enable is low, and a reference edge that
-       finds it still set with phi12 high clears it.
-     - stuck-latch run of ref_receiver (see the C1 note in the README)
+       finds it still set with its reset tap high clears it.
+     - block runs made while designing, outside the project's benches, of
+       ref_receiver and the line started with the latch set and
+       every tap high (cleared 250, 341 and 228 ps after the first reference
+       edge at tt, ss_cold and ff_hot); the lock run that starts from that
+       state is not built yet and stands on the open-items list
    * - C2
      - The duty latch's reset path (tap buffer and latch) lengthens the high
        time by a fixed delay, so a 16-step pulse from an AND-NOT combiner has
