@@ -32,7 +32,7 @@ typical:
 
 # Step accuracy of the DNL bench against a 1 ps step
 accuracy:
-	$(SIGNOFF) sim $(CONFIG) dnl --corner tt --at accuracy=1
+	$(SIGNOFF) sim $(CONFIG) dnl --corner tt --samples 2 --at accuracy=1
 
 # Project tests
 unit:

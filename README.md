@@ -12,8 +12,9 @@ Modulator IC in 28 nm FDSOI CMOS" (Grözing et al., IEEE NORCAS 2018), sections 
 That design tuned its line with the NMOS back gate. SG13G2 is bulk CMOS, so the back gate is
 gone: fine tuning is a second starve current from a transconductor, and a 2-bit range pin sets
 a fixed band current. The tuning range of a band is therefore set by how far the fine current
-can move the starve current (0 to 3 times the band share, here), not by a back-gate voltage
-span, and the line's delay per control volt grows steeply toward the slow end of each band.
+can move the starve current (here it adds up to three times the band current), not by a
+back-gate voltage span, and the line's delay per control volt grows steeply toward the slow
+end of each band.
 
 ## Block diagram
 
@@ -28,7 +29,83 @@ iref ─► bias_gen ─► band current ─► starve_bias ◄─ fine current 
                                        │ vbn, vbp to every cell
 ```
 
-RESULTS
+## Results
+
+Every figure below is from the schematic with estimated wire loads; nothing is drawn or
+extracted yet. All of them come from one run of `signoff run signoff/pulse_dll.toml` on a clean
+clone of commit 13bea94 (run CI-1, 2026-12-20), which is what `make test` runs; the step
+accuracy comes from `signoff sim signoff/pulse_dll.toml dnl --samples 2 --at accuracy=1` (what
+`make accuracy` runs) on the tree of commit 3fc0dec with the accuracy mode that commit f37bccb
+added, before the detector and guard became loads of the DNL bench (run ACC-1).
+
+Main function and power (pulse bench, from reset, ref at 55% duty, codes W = 1, 15, 16, 5 and
+a W = 7 code that wraps through phase 0, one period measured per code):
+
+| Corner, reference | edge_error_lsb | power_mw | Limit |
+|---|---|---|---|
+| tt, 400 MHz | 0.190 | 4.37 | 0.5 LSB, 6 mW |
+| tt, 200 MHz (project row function_200mhz) | 0.109 | 2.43 | 0.5 LSB |
+| ss_cold, 400 MHz | 0.226 | 3.66 | 0.5 LSB |
+| ff_hot, 400 MHz | 0.268 | 5.61 | 0.5 LSB |
+
+Lock at tt (lock bench, ref at 45% duty, 60 periods; start -1 is the fast control rail, 0 the
+enable reset after a supply ramp, +1 the slow rail):
+
+| Reference, start | delay_periods | error_ps | lock_time_ns | ripple_mv | overshoot_pct | sum_cm_excursion_mv |
+|---|---|---|---|---|---|---|
+| 400 MHz, -1 | 0.9985 | 5.6 | 101.9 | 0.73 | 31.9 | 24.8 |
+| 400 MHz, 0 | 0.9984 | 4.2 | 46.9 | 0.26 | 1.1 | 329.4 |
+| 400 MHz, +1 | 0.9984 | 4.5 | 89.4 | 0.35 | 19.3 | 15.4 |
+| 200 MHz, -1 | 1.0456 | 547 | not locked | 15.2 | 29.0 | 40.8 |
+| 200 MHz, 0 | 0.9994 | 2.9 | 148.5 | 0.19 | 34.5 | 79.4 |
+| 200 MHz, +1 | 0.9981 | 16.7 | 298.4 | 0.44 | 3.6 | 28.9 |
+| 150 MHz, 0 (stretch) | 1.0244 | 336 | not locked | 5.1 | 60.5 | 68.3 |
+| Limit | 0.98 to 1.02 | 10 | 400 | 2 | 10 (project) | 80 (project) |
+
+At tt the loop locks at 400 MHz from every start and at 200 MHz from reset and from the slow
+rail, with no harmonic lock. From the fast rail at 200 MHz it is still converging at the end
+of the run. At the other corners the loop misses several rows (see the open items), and from
+the slow rail at ss_cold it settles on two periods (D/T 2.03 at 200 MHz), a harmonic lock
+that the guard does not yet prevent at that corner. "Not locked" means that the error never
+stayed within 10 ps before the run ended, so the bench prints no lock time.
+
+| Corner, reference, start | delay_periods | error_ps | lock_time_ns | ripple_mv |
+|---|---|---|---|---|
+| ss_cold, 400 MHz, -1 | 0.9940 | 16.5 | not locked | 10.7 |
+| ss_cold, 400 MHz, 0 | 0.9974 | 6.4 | 84.8 | 13.7 |
+| ss_cold, 400 MHz, +1 | 1.8107 | 2074 | not locked | 93.7 |
+| ss_cold, 200 MHz, -1 | 0.9973 | 24.9 | not locked | 1.6 |
+| ss_cold, 200 MHz, 0 | 1.9980 | 4993 | not locked | 0.43 |
+| ss_cold, 200 MHz, +1 | 2.0262 | 5131 | not locked | 31.0 |
+| ff_hot, 400 MHz, -1 | 1.0165 | 44.6 | not locked | 11.5 |
+| ff_hot, 400 MHz, 0 | 1.0159 | 43.8 | not locked | 13.7 |
+| ff_hot, 400 MHz, +1 | 1.0225 | 56.3 | not locked | 16.6 |
+| ff_hot, 200 MHz, -1 | 1.0608 | 316 | not locked | 3.4 |
+| ff_hot, 200 MHz, 0 | 1.0625 | 335 | not locked | 7.1 |
+| ff_hot, 200 MHz, +1 | 1.0993 | 496 | not locked | 8.3 |
+| ss_cold, 150 MHz, 0 (stretch) | 0.9987 | 8.4 | 264.8 | 0.25 |
+| ff_hot, 150 MHz, 0 (stretch) | 1.1360 | 948 | not locked | 3.4 |
+
+Phase-step DNL at 400 MHz after mismatch (DNL bench, ten fixed-seed samples at tt, control
+found by a secant search for D = T): 0.137 to 0.385 (worst sample 8) LSB against a limit of 0.5 LSB.
+
+Integrator stability (stability bench, double injection):
+
+| Corner | phase_margin_deg | cm_phase_margin_deg | pd_cm_phase_margin_deg (project) |
+|---|---|---|---|
+| tt | 75.9 | 57.6 | 78.0 |
+| ss_cold | 78.1 | 70.2 | 86.4 |
+| ff_hot | 75.4 | 53.5 | 71.4 |
+| Limit | 60 | 45 | 45 |
+
+Step accuracy (run ACC-1, two samples at tt, 20 ns at the control found for D = T): with the
+maximum step of T/125 (20 ps), the first step of the chain (from tap 31 of the previous edge
+to tap 0) differed from a 1 ps run by 4.7 and 5.1 ps in the two samples, and the other 31
+steps by up to about 0.6 ps. The plan's rule of 0.2 ps per step is therefore not met. The
+benches keep T/125, because a 1 ps step costs about ten times as much, and this stands on the
+open-items list. In run ACC-1 the DNL bench did not yet load S and E with the detector and the
+guard, so its first step was 137 ps long; the DNL figures above come from the bench with those
+loads.
 
 ## Commands
 
@@ -98,16 +175,22 @@ of the band frequency, so the loop gain stays near 0.2 in every band.
 The edge combiner sets its pulse from the rising edge of the start tap and clears it from the
 rising edge of the end tap, through identical paths, so tap duty places no edge.
 
-## Results
-
-Every figure comes from the schematic with estimated wire loads, and names the run that made
-it. Nothing is drawn or extracted yet.
-
-RESULTS_TABLE
-
 ## CPU time
 
-CPU_TABLE
+CPU seconds of each bench run, single-threaded ngspice, from run CI-1 (ngspice's analysis
+time, printed by each deck) unless noted. No run reaches 25 CPU minutes (1,500 s).
+
+| Bench | Runs in CI | CPU per run |
+|---|---|---|
+| lock, 60 periods | 21 (3 corners, 2 references, 3 starts, and 150 MHz from reset) | 317 to 468 s |
+| pulse, 52 periods at 400 MHz | 3 (one per corner) | 622 to 724 s |
+| pulse, 52 periods at 200 MHz | 1 (tt) | 864 s |
+| dnl, secant search and final run at 400 MHz | 10 samples at tt | 240 to 326 s (5 to 7 simulations of 20 ns) |
+| stability, AC | 3 (one per corner) | about 7 s (21 s of user time for all three with the tool's start-up) |
+| step accuracy, 1 ps step (run ACC-1) | not in CI | about 16 minutes of user time per sample for the search, the T/125 run and the 1 ps run together |
+| measurement tests and the 512-code pulse_map bench | every CI run | under 2 s together |
+
+The whole of CI (run CI-1, 8 cores) took 38 minutes (236 minutes of user time) of wall time.
 
 ## Open items
 
