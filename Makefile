@@ -16,9 +16,9 @@ pulse_map:
 phase_selector:
 	python3 scripts/gen_phase_selector.py cells/phase_selector.sp
 
-# Regenerate the line cells from their size table
+# Regenerate the delay line array
 line:
-	python3 scripts/gen_line.py cells
+	python3 scripts/gen_delay_line.py cells/delay_line.sp
 
 # Fail when a committed netlist differs from a fresh generation
 check_generated: pulse_map phase_selector line

@@ -32,7 +32,7 @@ xbias iref range1 range0 iband itc ipd iguard iota vdd 0 bias_gen
 
 * detector and guard as the loads of S, E and the guard taps, summing nodes held at vdd/2
 xdetector s_p s_n e_p e_n pre_p pre_n post_p post_n enable sum_p sum_n ipd vdd 0 phase_detector
-xguard s_p s_n g11_p g11_n g19_p g19_n enable sum_p sum_n iguard vdd 0 range_guard
+xguard s_p s_n e_p e_n g11_p g11_n g19_p g19_n enable sum_p sum_n iguard vdd 0 range_guard
 vsum_p sum_p 0 {vdd/2}
 vsum_n sum_n 0 {vdd/2}
 viota iota 0 0.6

@@ -21,7 +21,7 @@ xline ref_p ref_n
 
 * loop
 xdetector s_p s_n e_p e_n pre_p pre_n post_p post_n enable sum_p sum_n ipd vdd vss phase_detector
-xguard s_p s_n g11_p g11_n g19_p g19_n enable sum_p sum_n iguard vdd vss range_guard
+xguard s_p s_n e_p e_n g11_p g11_n g19_p g19_n enable sum_p sum_n iguard vdd vss range_guard
 xintegrator sum_p sum_n ctrl_p ctrl_n enable iota vdd vss integrator
 xtransconductor ctrl_p ctrl_n ifine itc vdd vss transconductor
 xstarve iband ifine vbn vbp vdd vss starve_bias

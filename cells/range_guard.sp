@@ -1,5 +1,5 @@
 * Range guard for far-from-lock recovery
-.subckt range_guard s_p s_n g11_p g11_n g19_p g19_n enable sum_p sum_n iguard vdd vss
+.subckt range_guard s_p s_n e_p e_n g11_p g11_n g19_p g19_n enable sum_p sum_n iguard vdd vss
 
 * reset from enable
 xmrn rst enable vss vss sg13_lv_nmos w=0.5u l=0.13u      $ minimum, static control
@@ -79,4 +79,24 @@ xmswl sum_p long nl vss sg13_lv_nmos w=1u l=0.5u           $ long: out of sum_p
 xmswlp sum_n long_b pl vdd sg13_lv_pmos w=2u l=0.5u        $ long: into sum_n
 xmsws sum_n short ns vss sg13_lv_nmos w=1u l=0.5u          $ short: out of sum_n
 xmswsp sum_p short_b ps vdd sg13_lv_pmos w=2u l=0.5u       $ short: into sum_p
+
+* dummy clock gates on E
+* The two flip-flops hang eight gates on each side of S. Without their twin on E, the slower S
+* edge moved the detector's balance point by about 20 ps.
+xmdep0n vss e_p vss vss sg13_lv_nmos w=0.5u l=0.13u      $ as xml1n
+xmdep0p vdd e_p vdd vdd sg13_lv_pmos w=1u l=0.13u        $ as xml1p
+xmdep1n vss e_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmdep1p vdd e_p vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmdep2n vss e_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmdep2p vdd e_p vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmdep3n vss e_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmdep3p vdd e_p vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmden0n vss e_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmden0p vdd e_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmden1n vss e_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmden1p vdd e_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmden2n vss e_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmden2p vdd e_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmden3n vss e_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmden3p vdd e_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends range_guard

@@ -2,18 +2,11 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "dnl_search: $name is not set"
-    }
-    return $::env($name)
-}
-
 set root [pwd]
-set folder [setting SIGNOFF_DIR]
-set header [setting SIGNOFF_HEADER]
-set netlist [setting SIGNOFF_NETLIST]
-set supply [setting SIGNOFF_VDD]
+set folder [measure::setting SIGNOFF_DIR]
+set header [measure::setting SIGNOFF_HEADER]
+set netlist [measure::setting SIGNOFF_NETLIST]
+set supply [measure::number SIGNOFF_VDD]
 set frequency 400e6
 set period [expr {1.0 / $frequency}]
 set periods 8

@@ -2,17 +2,10 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
-        error "lock_figures: $name is not set to a number"
-    }
-    return $::env($name)
-}
-
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set frequency [setting SIGNOFF_FREF]
-set start [setting SIGNOFF_START]
-set supply [setting SIGNOFF_VDD]
+set folder [measure::setting SIGNOFF_DIR .]
+set frequency [measure::number SIGNOFF_FREF]
+set start [measure::number SIGNOFF_START]
+set supply [measure::number SIGNOFF_VDD]
 set period [expr {1.0 / $frequency}]
 set enable_time [expr {$start == 0 ? 5 * $period : 0.0}]
 

@@ -4,6 +4,25 @@ namespace eval measure {
     namespace export *
 }
 
+# Read a number from the environment, or its default when it is absent
+proc measure::setting {name {default ""}} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        if {$default ne ""} {
+            return $default
+        }
+        error "measure: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc measure::number {name {default ""}} {
+    set value [measure::setting $name $default]
+    if {![string is double -strict $value]} {
+        error "measure: $name is not a number ($value)"
+    }
+    return $value
+}
+
 # Read a wrdata table (one time column, named vectors)
 proc measure::read_table {path} {
     if {![file readable $path]} {

@@ -2,16 +2,6 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-proc setting {name default} {
-    if {![info exists ::env($name)]} {
-        return $default
-    }
-    if {![string is double -strict $::env($name)]} {
-        error "pulse_figures: $name is not a number"
-    }
-    return $::env($name)
-}
-
 # Ideal start and end taps of a width and centre code
 proc code_taps {width centre} {
     set steps [expr {$width + 1}]
@@ -35,12 +25,9 @@ proc bus_value {table bits time supply} {
     return $value
 }
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set frequency [setting SIGNOFF_FREF 400e6]
-set supply [setting SIGNOFF_VDD {}]
-if {$supply eq ""} {
-    error "pulse_figures: SIGNOFF_VDD is not set"
-}
+set folder [measure::setting SIGNOFF_DIR .]
+set frequency [measure::number SIGNOFF_FREF 400e6]
+set supply [measure::number SIGNOFF_VDD]
 set period [expr {1.0 / $frequency}]
 set first_code [expr {37 * $period}]
 set codes_every [expr {3 * $period}]
