@@ -97,47 +97,55 @@ proc tap_edges {table} {
 set step [expr {$period / 125}]
 set limit [expr {$supply - 0.6}]
 
-# Search the control for D = T
-set x0 0.0
-set f0 [expr {[line_delay [simulate search0 $x0 $step 0]] - $period}]
-set x1 [expr {$f0 > 0 ? 0.2 : -0.2}]
-set f1 [expr {[line_delay [simulate search1 $x1 $step 0]] - $period}]
-set iteration 1
-while {abs($f1) > 0.5e-12} {
-    incr iteration
-    if {$iteration > 8} {
-        error "dnl_search: no control found for D = T after 8 runs (last error [expr {$f1 * 1e12}] ps)"
+# Search the control for D = T at one maximum step
+proc search_control {tag step x0 x1} {
+    global limit
+    set f0 [expr {[line_delay [simulate ${tag}0 $x0 $step 0]] - $::period}]
+    set f1 [expr {[line_delay [simulate ${tag}1 $x1 $step 0]] - $::period}]
+    set iteration 1
+    while {abs($f1) > 0.5e-12} {
+        incr iteration
+        if {$iteration > 8} {
+            error "dnl_search: no control found for D = T after 8 runs (last error [expr {$f1 * 1e12}] ps)"
+        }
+        set x2 [measure::secant_next $x0 $f0 $x1 $f1]
+        set x2 [expr {max(-$limit, min($limit, $x2))}]
+        set x0 $x1
+        set f0 $f1
+        set x1 $x2
+        set f1 [expr {[line_delay [simulate $tag$iteration $x1 $step 0]] - $::period}]
+        puts [format "dnl_search: control %.5f V gives D - T = %.3f ps" $x1 [expr {$f1 * 1e12}]]
     }
-    set x2 [measure::secant_next $x0 $f0 $x1 $f1]
-    set x2 [expr {max(-$limit, min($limit, $x2))}]
-    set x0 $x1
-    set f0 $f1
-    set x1 $x2
-    set f1 [expr {[line_delay [simulate search$iteration $x1 $step 0]] - $period}]
-    puts [format "dnl_search: control %.5f V gives D - T = %.3f ps" $x1 [expr {$f1 * 1e12}]]
+    return $x1
 }
 
-# Compare the chosen step with a 1 ps step at the found control
+# Find the control and the step delays there
+set control [search_control search $step 0.0 -0.2]
+set result [measure::dnl [tap_edges [simulate final $control $step 1]]]
+
+# Repeat the search and the steps with a 1 ps step
+# The search locks on the simulated waveforms, as the loop does, so the error that the coarse
+# step builds up along the line shows as a control offset; only what is left in the steps counts.
 if {$accuracy} {
-    set chosen [measure::dnl [tap_edges [simulate accuracy_chosen $x1 $step 1]]]
-    set fine [measure::dnl [tap_edges [simulate accuracy_fine $x1 1e-12 1]]]
+    set fine_control [search_control fine 1e-12 $control [expr {$control + 0.005}]]
+    set fine [measure::dnl [tap_edges [simulate fine_final $fine_control 1e-12 1]]]
     set worst 0.0
-    foreach coarse_step [dict get $chosen steps] fine_step [dict get $fine steps] {
+    foreach coarse_step [dict get $result steps] fine_step [dict get $fine steps] {
         set worst [expr {max($worst, abs($coarse_step - $fine_step))}]
     }
     puts [format "accuracy_step_ps = %.3f" [expr {$step * 1e12}]]
+    puts [format "accuracy_control_offset_mv = %.3f" [expr {($control - $fine_control) * 1e3}]]
     puts [format "accuracy_worst_step_ps = %.4f" [expr {$worst * 1e12}]]
-    puts [format "accuracy_line_delay_ps = %.3f" [expr {32 * ([dict get $chosen mean] - [dict get $fine mean]) * 1e12}]]
-    exit 0
+    puts [format "accuracy_worst_step_lsb = %.5f" [expr {$worst / [dict get $fine mean]}]]
+    puts [format "accuracy_dnl_difference_lsb = %.5f" [expr {[dict get $result dnl] - [dict get $fine dnl]}]]
 }
 
-# Step delays at the found control
-set result [measure::dnl [tap_edges [simulate final $x1 $step 1]]]
+# Report the steps
 set index 0
 foreach tap_step [dict get $result steps] {
     puts [format "dnl_search: step %2d %.3f ps" $index [expr {$tap_step * 1e12}]]
     incr index
 }
-puts [format "control_v = %.5f" $x1]
+puts [format "control_v = %.5f" $control]
 puts [format "mean_step_ps = %.4f" [expr {[dict get $result mean] * 1e12}]]
 puts [format "dnl_lsb = %.5f" [dict get $result dnl]]
