@@ -9,14 +9,17 @@ set netlist [measure::setting SIGNOFF_NETLIST]
 set supply [measure::number SIGNOFF_VDD]
 set frequency 400e6
 set period [expr {1.0 / $frequency}]
+# Run lengths in periods; a search run reads only its last S to E delay
 set periods 8
+set search_periods 6
 set accuracy [expr {[info exists env(SIGNOFF_ACCURACY)] && $env(SIGNOFF_ACCURACY) == 1}]
 set taps {}
 for {set k 0} {$k < 32} {incr k} {lappend taps $k}
 
 # Write and run one deck at a held control
 proc simulate {name control step all_taps} {
-    global root folder header netlist supply period periods taps
+    global root folder header netlist supply period periods search_periods taps
+    set length [expr {$all_taps ? $periods : $search_periods}]
     set vectors [list v(s_p) v(s_n) v(e_p) v(e_n)]
     if {$all_taps} {
         foreach k $taps {lappend vectors v(ph_p$k) v(ph_n$k)}
@@ -30,7 +33,7 @@ proc simulate {name control step all_taps} {
     puts $handle ".include [file join $root cells delay_line.sp]"
     puts $handle ".include [file join $root benches selector_input_load.sp]"
     puts $handle ".include [file join $root benches dnl_line.sp]"
-    puts $handle ".tran $step [expr {$periods * $period}] 0 $step"
+    puts $handle ".tran $step [expr {$length * $period}] 0 $step"
     puts $handle ".control"
     puts $handle "set wr_singlescale"
     puts $handle "set wr_vecnames"
