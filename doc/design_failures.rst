@@ -122,3 +122,18 @@ rails and from reset at 200 MHz (lock bench, tt, 60 periods):
 The fast-rail start at 200 MHz therefore still misses lock_range at tt. A
 guard whose slew follows the line's local gain (for example a current that
 scales with the starve current) is the next step; it is not built.
+
+Wiring of the first drawn array
+-------------------------------
+
+The first cut of the drawn delay line passed DRC and LVS, but its extraction
+put 15.4 to 15.5 fF of wiring on every cell output (17 fF at the fold), where
+the schematic had estimated 1 fF beside about 6 fF of gate load, and 197 and
+265 fF on vbn and vbp. Each output ran about 50 um of Metal2 stubs across a
+routing channel between each half-cell's PMOS and NMOS rows, plus two column
+pitches of Metal3, and gate and drain stubs that swing against each other ran
+side by side. With the first cut's tracks at minimum spacing the outputs had
+carried 24 fF. At a fixed starve current the extracted line's step was 125 ps
+against 72 ps for the schematic at tt, so the loop could not be signed off on
+it. The array is redrawn with short connections from each output to the next
+two cells and its tap buffer.

@@ -136,3 +136,101 @@ as such.
        code window, and reports 16 LSB otherwise.
      - ``edge_error_lsb`` and ``missing_pulses`` of the pulse bench; tests of
        the edge measurement
+
+Acquisition at every corner
+---------------------------
+
+Lock runs of the first build at ss_cold and ff_hot broke the band plan (cases
+K1 to K5), and the revised acquisition plan was read once more by a reviewer
+who worked cases at the limits, at mode changes and on errors (A1 to A5).
+Where a case is not closed yet, the open-items list says so with its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At ff_hot the lock point of both bands lay on the flat end of the
+       transconductor: vbn moved by less than 1 mV between -0.5 V and full
+       steering, and the loop crept for 40 periods with 50 ps of error.
+     - serious
+     - Band and fine currents set from the tuning table, with the
+       transconductor's full-steering voltage covering the integrator's
+       swing, so no flat zone lies inside it.
+     - ``make tuning`` (``tuning_lock_position``, ``tuning_flattest_slope_ratio``);
+       lock runs from reset at ff_hot
+   * - K2
+     - At ss_cold the slow rail made D = 1.82 T at 400 MHz and 2.03 T at
+       200 MHz. The latch's reset path, with its resistor one-shots, held the
+       line input high for 0.9 T, S pulses were lost, neither guard flag was
+       set, and the loop locked on two periods.
+     - serious
+     - Short reset path without one-shots, and guard taps chosen with the
+       reset tap so that the long flag covers every D from 1.15 T to 2 T.
+     - lock_range from the slow rail (start = +1) at ss_cold
+   * - K3
+     - At ss_cold and 200 MHz from reset the same deck ended at T or at 2 T
+       depending on the saved nodes, because the latch, guard and detector
+       acted while the bias was still settling.
+     - serious
+     - Detector and guard held off until the line has carried a few S edges
+       after enable.
+     - lock run at ss_cold and 200 MHz from reset with the maximum step at
+       T/125 and at T/100
+   * - K4
+     - At a fixed control the line was 1.89 times slower at ss_cold than at
+       ff_hot, more than one corner's whole tuning range allows.
+     - serious
+     - Cell switches sized for at least three times the starve current at
+       ss_cold, keepers and feedforward contention kept weak.
+     - ``make tuning`` at the three corners
+   * - K5
+     - At 200 MHz from the fast rail at tt a fixed guard current overshot
+       the detector's window near lock, where the line's delay per volt is
+       five times that near the rail.
+     - serious
+     - Guard current copied from the starve current, so its slew follows the
+       line.
+     - lock_range and project row lock_overshoot from the fast rail
+       (start = -1) at 200 MHz
+   * - A1
+     - The cell's spread target and the band-centring rule could not both
+       hold: a line spreading by 1.4 put ff_hot's lock 9.5% from the slow
+       rail.
+     - serious
+     - Acquisition widened to about 2 T with a short latch reset path, D = T
+       in the middle 80% of the control's linear range, spread target 1.5.
+     - ``make tuning`` at each corner; lock runs from both rails
+   * - A2
+     - A factor of three in delay per volt between corners put the loop gain
+       at 0.033, and a 200 MHz start then needed about 120 periods.
+     - serious
+     - G = (In + Ip) KDL / Cint kept between 0.12 and 0.3 from the tuning
+       table, with a detector current that copies the starve current.
+     - lock_time and project row lock_overshoot at every corner
+   * - A3
+     - The duty latch could stick with every tap high after a supply ramp.
+     - serious
+     - Enable low clears the latch, and a reference edge that finds it set
+       with its reset tap high clears it.
+     - stuck-latch start of the lock bench at each corner
+   * - A4
+     - W = 16 rose late because the reset path stretches the tap duty past
+       50%.
+     - serious
+     - The edge combiner places both edges from rising tap edges.
+     - function rows with W = 15 and 16 at 400 MHz and project row
+       function_200mhz
+   * - A5
+     - A reference gap threw the loop out of lock: the last edge opens the
+       window with E and no following S, and on the restart the idle line
+       reads short.
+     - serious
+     - The detector acts only on a window that a fresh S edge has reached,
+       and the guard only on a flag that two successive S edges agree on.
+     - lock run at tt with a ten-period reference gap after lock

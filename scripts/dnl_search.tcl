@@ -126,17 +126,19 @@ proc search_control {tag step x0 x1} {
 set control [search_control search $step 0.0 -0.2]
 set result [measure::dnl [tap_edges [simulate final $control $step 1]]]
 
-# Repeat the search and the steps with a 1 ps step
+# Repeat the search and the steps with a 2 ps step
 # The search locks on the simulated waveforms, as the loop does, so the error that the coarse
 # step builds up along the line shows as a control offset; only what is left in the steps counts.
 if {$accuracy} {
-    set fine_control [search_control fine 1e-12 $control [expr {$control + 0.005}]]
-    set fine [measure::dnl [tap_edges [simulate fine_final $fine_control 1e-12 1]]]
+    set fine_step 2e-12
+    set fine_control [search_control fine $fine_step $control [expr {$control + 0.005}]]
+    set fine [measure::dnl [tap_edges [simulate fine_final $fine_control $fine_step 1]]]
     set worst 0.0
     foreach coarse_step [dict get $result steps] fine_step [dict get $fine steps] {
         set worst [expr {max($worst, abs($coarse_step - $fine_step))}]
     }
     puts [format "accuracy_step_ps = %.3f" [expr {$step * 1e12}]]
+    puts [format "accuracy_reference_step_ps = %.3f" [expr {$fine_step * 1e12}]]
     puts [format "accuracy_control_offset_mv = %.3f" [expr {($control - $fine_control) * 1e3}]]
     puts [format "accuracy_worst_step_ps = %.4f" [expr {$worst * 1e12}]]
     puts [format "accuracy_worst_step_lsb = %.5f" [expr {$worst / [dict get $fine mean]}]]

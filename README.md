@@ -1,11 +1,13 @@
 # doublet-phase
 
 doublet-phase is a hard analog macro for IHP SG13G2 that places the rising and the falling
-edge of a time-of-flight illumination pulse on any of 32 phases of a 150 to 400 MHz reference.
-A line of 32 current-starved differential delay cells is locked to one reference period by a
-current-steering phase detector and a fully differential integrator. Two 32:1 binary-tree
-selectors pick the start and end taps, and an edge combiner forms the differential pulse. One
-phase step (1 LSB) is T/32: 78 ps at 400 MHz and 156 ps at 200 MHz.
+edge of a time-of-flight illumination pulse on any of 32 phases of a reference clock. The
+specified range is 200 to 400 MHz, and 150 MHz is a stretch band. A line of 32 current-starved
+differential delay cells is locked to one reference period by a current-steering phase
+detector and a fully differential integrator. Two 32:1 binary-tree selectors pick the start and
+end taps, and an edge combiner forms the differential pulse. One phase step (1 LSB) is T/32:
+78 ps at 400 MHz and 156 ps at 200 MHz. Which bands lock at every corner is stated under
+Results.
 
 The circuit follows the pulse-position modulator of "A RF Pulse-Width and Pulse-Position
 Modulator IC in 28 nm FDSOI CMOS" (Grözing et al., IEEE NORCAS 2018), sections II and III.
@@ -125,10 +127,12 @@ sign-off, and then the list of open items.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, Icarus Verilog 13, Yosys, Tcl 8.6, Python 3, the IHP
+The project needs ngspice 45 with OSDI, Icarus Verilog 13, Yosys, Tcl 8.6, Python 3, KLayout
+with its Python module, Magic and Netgen (which signoff uses for LVS and extraction), the IHP
 SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the
-specification. Only `SIGNOFF PASS`, the last line of `signoff run signoff/pulse_dll.toml`,
-means signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open
+specification. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off, for
+each of the two configurations: `signoff/pulse_dll.toml` (the whole circuit) and
+`signoff/delay_line.toml` (the drawn delay-line array alone). `SIGNOFF OPEN` means that everything that failed stands on the list of open
 items, `signoff/pending`, which CI prints after the sign-off.
 
 ## Pins
@@ -201,10 +205,10 @@ the specification that is not built yet. CI prints it after the sign-off.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block; dll_core and pulse_dll only connect blocks |
+| cells/ | one SPICE subcircuit per block; dll_core and pulse_dll only connect blocks; delay_line and phase_selector are written by generators |
 | rtl/ | pulse_map in SystemVerilog |
-| benches/ | ngspice decks of the lock, pulse, DNL and stability benches |
-| scripts/ | measurements (Tcl), the DNL secant search, the pulse_map synthesis and the netlist generators |
-| tests/ | tests of the measurements and the exhaustive pulse_map bench; their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review and design failures |
+| benches/ | ngspice decks of the lock, pulse, DNL, stability, tuning and line-step benches, and the crossed-corner configuration |
+| scripts/ | measurements (Tcl), the DNL secant search, the tuning bench, the pulse_map synthesis, the netlist generators and the layout script |
+| tests/ | tests of the measurements and the exhaustive pulse_map bench, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the two sign-off configurations, the locked limits and the open items |
+| doc/ | design review, design failures and the layout picture |
