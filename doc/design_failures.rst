@@ -137,3 +137,38 @@ carried 24 fF. At a fixed starve current the extracted line's step was 125 ps
 against 72 ps for the schematic at tt, so the loop could not be signed off on
 it. The array is redrawn with short connections from each output to the next
 two cells and its tap buffer.
+
+Corner spread of the delay cell
+-------------------------------
+
+At a fixed control the first cell's line was 1.90 times slower at ss_cold than
+at ff_hot (tuning run TUNE-0), while one corner's tuning range was only about
+2 to 1, so no band current could centre all three corners. Chains of the line
+cell with a fixed bias current were run at the three corners for a series of
+resizes (wider PMOS starve devices, longer NMOS starve and main switches,
+narrower or wider feedforward devices, lighter keepers). At the current that
+gives a 78 ps step at tt, their ss_cold to ff_hot spread ran from 1.38 to 1.72,
+against 1.50 for the first cell in the same chain. One of them (PMOS
+starve devices doubled to 18 um, NMOS main switch at 0.25 um and NMOS starve
+device at 0.3 um) was combined with a new band plan and a translinear
+transconductor whose full-steering voltage follows the integrator's swing. In
+the tuning bench its line spread by 1.63 at zero control, its lock point sat at
+60% of the swing at ss_cold and near 75% at ff_hot, and its delay per control
+volt at lock differed by a factor of 6.5 between tt and ss_cold. With the
+present detector and guard, one lock run at tt from reset at 400 MHz then
+settled at D/T 1.0045 with 32.6 ps of error, 12 mV of ripple and 19.6% of
+overshoot, against 4.2 ps and 0.26 mV for the first cell, and each lock run
+cost 669 s of CPU against 317 to 468 s. Both the cell and the loop currents
+have to change together, so the resized cell is not in the product yet.
+
+Compact array without the kit's PCells
+--------------------------------------
+
+A redraw of the array that draws its own transistors, stacks the starve
+PMOS fingers in two rows and runs each output on one Metal2 and one Metal4
+track brought a cell output's wiring from 15.5 to 5.7 fF and the area from
+17,249 to 6,402 um2, with DRC and LVS clean and the same step spread. It was
+drawn for the resized cell above, and with the first cell's sizes it stops
+because the fold cell leaves no room for its drops. It also does not place the
+kit's PCells, which the specification asks for. The product keeps the PCell
+array until the cell is settled.

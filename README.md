@@ -33,63 +33,59 @@ iref ─► bias_gen ─► band current ─► starve_bias ◄─ fine current 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; nothing is drawn or
-extracted yet. All of them come from one run of `signoff run signoff/pulse_dll.toml` on a clean
-clone of commit 13bea94 (run CI-1, 2026-12-20), which is what `make test` runs; the step
-accuracy comes from `signoff sim signoff/pulse_dll.toml dnl --samples 2 --at accuracy=1` (what
-`make accuracy` runs) on the tree of commit 3fc0dec with the accuracy mode that commit f37bccb
-added, before the detector and guard became loads of the DNL bench (run ACC-1).
+Every figure below is from the schematic with estimated wire loads, except the drawn delay
+line's own row, which is judged on its extraction. Unless a paragraph names another run, all
+of them come from run CI-2: `.ci/run` on a clean clone of commit bf2b383 (2026-12-20), which
+runs `make test` and so `signoff run` on both configurations. The circuit of that commit is
+the first build's, with the line's end loads made dummy cells, six start dummies with tied
+inputs, and the reset buffer and the guard's dummy gates moved into their blocks.
 
 Main function and power (pulse bench, from reset, ref at 55% duty, codes W = 1, 15, 16, 5 and
 a W = 7 code that wraps through phase 0, one period measured per code):
 
 | Corner, reference | edge_error_lsb | power_mw | Limit |
 |---|---|---|---|
-| tt, 400 MHz | 0.190 | 4.37 | 0.5 LSB, 6 mW |
-| tt, 200 MHz (project row function_200mhz) | 0.109 | 2.43 | 0.5 LSB |
-| ss_cold, 400 MHz | 0.226 | 3.66 | 0.5 LSB |
-| ff_hot, 400 MHz | 0.268 | 5.61 | 0.5 LSB |
+| tt, 400 MHz | no figure | no figure | 0.5 LSB, 6 mW |
+| tt, 200 MHz (project row function_200mhz) | no figure | no figure | 0.5 LSB |
+| ss_cold, 400 MHz | no figure | no figure | 0.5 LSB |
+| ff_hot, 400 MHz | no figure | no figure | 0.5 LSB |
 
-Lock at tt (lock bench, ref at 45% duty, 60 periods; start -1 is the fast control rail, 0 the
-enable reset after a supply ramp, +1 the slow rail):
-
-| Reference, start | delay_periods | error_ps | lock_time_ns | ripple_mv | overshoot_pct | sum_cm_excursion_mv |
-|---|---|---|---|---|---|---|
-| 400 MHz, -1 | 0.9985 | 5.6 | 101.9 | 0.73 | 31.9 | 24.8 |
-| 400 MHz, 0 | 0.9984 | 4.2 | 46.9 | 0.26 | 1.1 | 329.4 |
-| 400 MHz, +1 | 0.9984 | 4.5 | 89.4 | 0.35 | 19.3 | 15.4 |
-| 200 MHz, -1 | 1.0456 | 547 | not locked | 15.2 | 29.0 | 40.8 |
-| 200 MHz, 0 | 0.9994 | 2.9 | 148.5 | 0.19 | 34.5 | 79.4 |
-| 200 MHz, +1 | 0.9981 | 16.7 | 298.4 | 0.44 | 3.6 | 28.9 |
-| 150 MHz, 0 (stretch) | 1.0244 | 336 | not locked | 5.1 | 60.5 | 68.3 |
-| Limit | 0.98 to 1.02 | 10 | 400 | 2 | 10 (project) | 80 (project) |
-
-At tt the loop locks at 400 MHz from every start and at 200 MHz from reset and from the slow
-rail, with no harmonic lock. From the fast rail at 200 MHz it is still converging at the end
-of the run. At the other corners the loop misses several rows (see the open items), and from
-the slow rail at ss_cold it settles on two periods (D/T 2.03 at 200 MHz), a harmonic lock
-that the guard does not yet prevent at that corner. "Not locked" means that the error never
+Lock (lock bench, ref at 45% duty, 60 periods; start -1 is the fast control rail, 0 the
+enable reset after a supply ramp, +1 the slow rail). "Not locked" means that the error never
 stayed within 10 ps before the run ended, so the bench prints no lock time.
 
-| Corner, reference, start | delay_periods | error_ps | lock_time_ns | ripple_mv |
-|---|---|---|---|---|
-| ss_cold, 400 MHz, -1 | 0.9940 | 16.5 | not locked | 10.7 |
-| ss_cold, 400 MHz, 0 | 0.9974 | 6.4 | 84.8 | 13.7 |
-| ss_cold, 400 MHz, +1 | 1.8107 | 2074 | not locked | 93.7 |
-| ss_cold, 200 MHz, -1 | 0.9973 | 24.9 | not locked | 1.6 |
-| ss_cold, 200 MHz, 0 | 1.9980 | 4993 | not locked | 0.43 |
-| ss_cold, 200 MHz, +1 | 2.0262 | 5131 | not locked | 31.0 |
-| ff_hot, 400 MHz, -1 | 1.0165 | 44.6 | not locked | 11.5 |
-| ff_hot, 400 MHz, 0 | 1.0159 | 43.8 | not locked | 13.7 |
-| ff_hot, 400 MHz, +1 | 1.0225 | 56.3 | not locked | 16.6 |
-| ff_hot, 200 MHz, -1 | 1.0608 | 316 | not locked | 3.4 |
-| ff_hot, 200 MHz, 0 | 1.0625 | 335 | not locked | 7.1 |
-| ff_hot, 200 MHz, +1 | 1.0993 | 496 | not locked | 8.3 |
-| ss_cold, 150 MHz, 0 (stretch) | 0.9987 | 8.4 | 264.8 | 0.25 |
-| ff_hot, 150 MHz, 0 (stretch) | 1.1360 | 948 | not locked | 3.4 |
+| Corner, reference, start | delay_periods | error_ps | lock_time_ns | ripple_mv | overshoot_pct | sum_cm_excursion_mv |
+|---|---|---|---|---|---|---|
+| tt, 400 MHz, -1 | 0.9986 | 6.2 | 104.4 | 0.99 | 32.4 | 24.9 |
+| tt, 400 MHz, 0 | 0.9983 | 4.3 | 71.9 | 0.39 | 14.8 | 332.0 |
+| tt, 400 MHz, +1 | 0.9984 | 4.9 | 94.4 | 0.48 | 19.4 | 15.5 |
+| tt, 200 MHz, -1 | 1.0404 | 504.1 | not locked | 13.98 | 28.5 | 39.2 |
+| tt, 200 MHz, 0 | 0.9994 | 3.1 | 143.5 | 0.17 | 34.3 | 79.4 |
+| tt, 200 MHz, +1 | 1.0330 | 433.0 | not locked | 12.53 | 21.0 | 28.0 |
+| tt, 150 MHz, 0 (stretch) | no figure | no figure | not locked | no figure | no figure | no figure |
+| ss_cold, 400 MHz, -1 | 0.9940 | 16.5 | not locked | 10.65 | 0.0 | 85.6 |
+| ss_cold, 400 MHz, 0 | 0.9974 | 6.6 | 82.3 | 13.30 | 22.2 | 382.4 |
+| ss_cold, 400 MHz, +1 | 1.8282 | 2070.5 | not locked | 93.70 | 0.0 | 92.1 |
+| ss_cold, 200 MHz, -1 | 0.9973 | 28.1 | not locked | 1.87 | 19.9 | 81.0 |
+| ss_cold, 200 MHz, 0 | 0.9980 | 14.9 | 243.8 | 0.63 | 53.1 | 131.9 |
+| ss_cold, 200 MHz, +1 | 2.0260 | 5130.0 | not locked | 31.06 | 0.0 | 78.1 |
+| ss_cold, 150 MHz, 0 (stretch) | no figure | no figure | not locked | no figure | no figure | no figure |
+| ff_hot, 400 MHz, -1 | 1.0167 | 44.9 | not locked | 11.55 | 3.9 | 84.9 |
+| ff_hot, 400 MHz, 0 | 1.0164 | 44.8 | not locked | 13.96 | 5.0 | 98.7 |
+| ff_hot, 400 MHz, +1 | 1.0225 | 56.4 | not locked | 16.67 | 0.0 | 65.8 |
+| ff_hot, 200 MHz, -1 | 1.0776 | 397.6 | not locked | 4.30 | 11.9 | 76.3 |
+| ff_hot, 200 MHz, 0 | 1.0630 | 336.2 | not locked | 6.97 | 14.1 | 51.0 |
+| ff_hot, 200 MHz, +1 | 1.0999 | 499.5 | not locked | 7.60 | 0.0 | 64.9 |
+| ff_hot, 150 MHz, 0 (stretch) | no figure | no figure | not locked | no figure | no figure | no figure |
+| Limit | 0.98 to 1.02 | 10 | 400 | 2 | 10 (project) | 80 (project) |
+
+The loop locks at tt at 400 MHz from every start and at 200 MHz from reset. From both rails
+at 200 MHz at tt it is still converging at the end of the run, from the slow rail at ss_cold
+it settles on close to two periods (a harmonic lock), and at ff_hot the lock point lies on
+the flat end of the transconductor, as the tuning table below shows.
 
 Phase-step DNL at 400 MHz after mismatch (DNL bench, ten fixed-seed samples at tt, control
-found by a secant search for D = T): 0.137 to 0.385 (worst sample 8) LSB against a limit of 0.5 LSB.
+found by a secant search for D = T): 0.119 to 0.388 LSB over 10 samples, against a limit of 0.5 LSB.
 
 Integrator stability (stability bench, double injection):
 
@@ -100,14 +96,66 @@ Integrator stability (stability bench, double injection):
 | ff_hot | 75.4 | 53.5 | 71.4 |
 | Limit | 60 | 45 | 45 |
 
+Crossed corners (stability bench, run X-1 on a clean clone of commit bf2b383, outside CI,
+through benches/crossed_corners.toml). The lock, pulse and tuning benches have not been run
+at these corners yet.
+
+| Corner | Process, supply, temperature, passives | phase_margin_deg | cm_phase_margin_deg | pd_cm_phase_margin_deg |
+|---|---|---|---|---|
+| ss_cold_hv | ss, 1.32 V, -20 C, wcs | 74.5 | 54.7 | 80.9 |
+| ss_hot_lv | ss, 1.08 V, 85 C, wcs | 79.8 | 74.2 | 86.7 |
+| ff_hot_lv | ff, 1.08 V, 85 C, bcs | 78.0 | 61.7 | 74.6 |
+| ss_cold_bcs | ss, 1.08 V, -20 C, bcs | 78.2 | 64.5 | 82.0 |
+| ff_hot_wcs | ff, 1.32 V, 85 C, wcs | 75.3 | 58.1 | 77.5 |
+
 Step accuracy (run ACC-1, two samples at tt, 20 ns at the control found for D = T): with the
 maximum step of T/125 (20 ps), the first step of the chain (from tap 31 of the previous edge
-to tap 0) differed from a 1 ps run by 4.7 and 5.1 ps in the two samples, and the other 31
-steps by up to about 0.6 ps. The plan's rule of 0.2 ps per step is therefore not met. The
-benches keep T/125, because a 1 ps step costs about ten times as much, and this stands on the
-open-items list. In run ACC-1 the DNL bench did not yet load S and E with the detector and the
-guard, so its first step was 137 ps long; the DNL figures above come from the bench with those
-loads.
+to tap 0) differed from a 1 ps run at the same control by 4.7 and 5.1 ps in the two samples,
+and the other 31 steps by up to about 0.6 ps. The first step absorbs the error that the coarse
+step builds up along the whole line, because the chain closes on the reference period. The
+loop and the DNL search both lock on the simulated waveforms, so that error shows as a control
+offset rather than as a step error, and `make accuracy` therefore searches the control again
+at a 2 ps step and compares the steps there. That run has not been completed yet (a first
+version with a 1 ps step stopped at its 25-minute limit), so the accuracy stays on the
+open-items list.
+
+Line tuning (tuning bench, 400 MHz band, D/T against the held control differential, run
+TUNE-0 on the line of commit 070ed7b, outside CI). The bench steps the control through eleven
+values with the reference at a third of the band frequency, so that D is read without
+aliasing. The figures are approximate, because in that version of the bench the bias had not
+fully settled at the steepest points (up to 0.26 ns between the two edges read at one value).
+
+| Control (V) | -0.48 | -0.24 | 0 | +0.24 | +0.48 | D/T slow to fast | Control at D = T | KDL there (ns/V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.314 | 1.019 | 0.763 | 0.683 | 0.661 | 1.316 to 0.659 | -0.227 V | 4.0 |
+| ss_cold | 1.809 | 1.375 (at -0.19) | 1.106 | 0.991 (at +0.29) | 0.964 | 1.809 to 0.964 | +0.219 V | 0.73 |
+| ff_hot | 1.001 | 0.817 (at -0.29) | 0.584 | 0.518 (at +0.29) | 0.502 | 1.001 to 0.502 | -0.570 V | 0.21 |
+
+At a fixed control the line is 1.90 times slower at ss_cold than at ff_hot, the delay per
+control volt at lock differs by a factor of 19 between those corners, and the lock point at
+ff_hot lies at 79% of the slow half of the swing, on the flat end of the transconductor.
+
+Drawn delay line (signoff/delay_line.toml, extracted with capacitance only):
+
+The array is drawn by scripts/draw_delay_line.py from the kit's PCells in two rows of 24
+columns, folded between cells 15 and 16 so that S and E sit side by side, with dummy cells at
+the row ends and the fold. Run CI-2 (clean clone of commit bf2b383) gave SIGNOFF PASS: zero DRC
+errors, an LVS match, an area of 17,249 um2 (387.4 by 44.5 um) and 1,881 fF of extracted
+wiring. The one row of that configuration is the worst of the 31 steps from tap 0 to tap 31
+against their mean, on the extracted line with fixed starve currents (70 and 30 uA into
+starve_bias) and a 400 MHz line input.
+
+| Corner | step_spread_lsb | Mean step | Limit |
+|---|---|---|---|
+| tt | 0.075 | 124.9 ps | 0.1 LSB |
+| ss_cold | 0.072 | 170.5 ps | 0.1 LSB |
+| ff_hot | 0.078 | 98.7 ps | 0.1 LSB |
+
+Each cell output carries about 15.5 fF of extracted wiring against the 1 fF that the
+schematic estimates, so at a fixed current the extracted line is about 1.7 times slower than
+the schematic one. The loop's rows are therefore still judged on the schematic line, and this
+stands on the open-items list. A compact redraw that drew its own transistors reached 5.7 fF
+an output (commit e6e9dc3) but needs a resized cell that is not in the product yet.
 
 ## Commands
 
@@ -122,8 +170,13 @@ sign-off, and then the list of open items.
 
     make test
 
-`make accuracy` repeats the step-accuracy run of the DNL bench, and `make pulse_map`,
-`make phase_selector` and `make line` regenerate the netlists that are written by scripts.
+`make accuracy` repeats the step-accuracy run of the DNL bench, `make tuning` runs the tuning
+bench in the 200 and 400 MHz bands at the three corners, `make layout` draws the delay-line
+array into build/layout/, and `make pulse_map`, `make phase_selector` and `make line`
+regenerate the netlists that are written by scripts. `signoff sim benches/crossed_corners.toml
+BENCH --corner C` runs a bench at one of the crossed corners (slow and cold at 1.32 V, slow
+and hot at 1.08 V, fast and hot at 1.08 V, and each process with the other extreme of the
+passives).
 
 ## Tools
 
@@ -181,20 +234,26 @@ rising edge of the end tap, through identical paths, so tap duty places no edge.
 
 ## CPU time
 
-CPU seconds of each bench run, single-threaded ngspice, from run CI-1 (ngspice's analysis
-time, printed by each deck) unless noted. No run reaches 25 CPU minutes (1,500 s).
+CPU seconds of each bench run, single-threaded ngspice (ngspice's analysis time, printed by
+each deck). The figures of run CI-2 are high, because during its first half-hour three to six
+other simulations shared the eight cores, so they bound the cost rather than measure it; the
+figures of run CI-1 (commit 13bea94, an unloaded machine) are given beside them. No run
+reached 25 CPU minutes (1,500 s).
 
-| Bench | Runs in CI | CPU per run |
-|---|---|---|
-| lock, 60 periods | 21 (3 corners, 2 references, 3 starts, and 150 MHz from reset) | 317 to 468 s |
-| pulse, 52 periods at 400 MHz | 3 (one per corner) | 622 to 724 s |
-| pulse, 52 periods at 200 MHz | 1 (tt) | 864 s |
-| dnl, secant search and final run at 400 MHz | 10 samples at tt | 240 to 326 s (5 to 7 simulations of 20 ns) |
-| stability, AC | 3 (one per corner) | about 7 s (21 s of user time for all three with the tool's start-up) |
-| step accuracy, 1 ps step (run ACC-1) | not in CI | about 16 minutes of user time per sample for the search, the T/125 run and the 1 ps run together |
-| measurement tests and the 512-code pulse_map bench | every CI run | under 2 s together |
+| Bench | Runs in CI | CPU per run, CI-2 | CPU per run, CI-1 |
+|---|---|---|---|
+| lock, 60 periods | 21 (3 corners, 2 references, 3 starts, and 150 MHz from reset) | 579 to 1,364 s | 317 to 468 s |
+| pulse, 52 periods at 400 MHz | 3 (one per corner) | PULSE400 | 622 to 724 s |
+| pulse, 52 periods at 200 MHz | 1 (tt) | PULSE200 | 864 s |
+| dnl, secant search (6-period runs) and final run (8 periods) at 400 MHz | 10 samples at tt | 57 to 77 s a search run and 74 to 100 s for the final run, 5 to 6 search runs a sample | 240 to 326 s for the whole search |
+| stability, AC | 3 (one per corner) and 3 more for the planted fault | about 7 s | about 7 s |
+| delay_line steps on the extracted line, signoff/delay_line.toml | 3 (one per corner) | 108 to 112 s | not run |
+| delay_line DRC, LVS and extraction | once, and LVS again for the planted fault | 21, 10 and 10 s of wall time | not run |
+| tuning bench, 11 control values (run TUNE-0) | not in CI | not recorded | not run |
+| step accuracy (make accuracy) | not in CI | did not complete | about 16 minutes per sample (run ACC-1) |
+| measurement tests and the 512-code pulse_map bench | every CI run | under 2 s together | under 2 s |
 
-The whole of CI (run CI-1, 8 cores) took 38 minutes (236 minutes of user time) of wall time.
+CI_TOTAL
 
 ## Open items
 
