@@ -45,10 +45,10 @@ a W = 7 code that wraps through phase 0, one period measured per code):
 
 | Corner, reference | edge_error_lsb | power_mw | Limit |
 |---|---|---|---|
-| tt, 400 MHz | no figure | no figure | 0.5 LSB, 6 mW |
-| tt, 200 MHz (project row function_200mhz) | no figure | no figure | 0.5 LSB |
-| ss_cold, 400 MHz | no figure | no figure | 0.5 LSB |
-| ff_hot, 400 MHz | no figure | no figure | 0.5 LSB |
+| tt, 400 MHz | 0.183 | 4.40 | 0.5 LSB, 6 mW |
+| tt, 200 MHz (project row function_200mhz) | not finished when this was written | | 0.5 LSB |
+| ss_cold, 400 MHz | 0.226 | 3.68 | 0.5 LSB |
+| ff_hot, 400 MHz | 0.278 | 5.65 | 0.5 LSB |
 
 Lock (lock bench, ref at 45% duty, 60 periods; start -1 is the fast control rail, 0 the
 enable reset after a supply ramp, +1 the slow rail). "Not locked" means that the error never
@@ -62,26 +62,27 @@ stayed within 10 ps before the run ended, so the bench prints no lock time.
 | tt, 200 MHz, -1 | 1.0404 | 504.1 | not locked | 13.98 | 28.5 | 39.2 |
 | tt, 200 MHz, 0 | 0.9994 | 3.1 | 143.5 | 0.17 | 34.3 | 79.4 |
 | tt, 200 MHz, +1 | 1.0330 | 433.0 | not locked | 12.53 | 21.0 | 28.0 |
-| tt, 150 MHz, 0 (stretch) | no figure | no figure | not locked | no figure | no figure | no figure |
+| tt, 150 MHz, 0 (stretch) | 0.9973 | 28.4 | not locked | 0.39 | 62.3 | 68.3 |
 | ss_cold, 400 MHz, -1 | 0.9940 | 16.5 | not locked | 10.65 | 0.0 | 85.6 |
 | ss_cold, 400 MHz, 0 | 0.9974 | 6.6 | 82.3 | 13.30 | 22.2 | 382.4 |
 | ss_cold, 400 MHz, +1 | 1.8282 | 2070.5 | not locked | 93.70 | 0.0 | 92.1 |
 | ss_cold, 200 MHz, -1 | 0.9973 | 28.1 | not locked | 1.87 | 19.9 | 81.0 |
 | ss_cold, 200 MHz, 0 | 0.9980 | 14.9 | 243.8 | 0.63 | 53.1 | 131.9 |
 | ss_cold, 200 MHz, +1 | 2.0260 | 5130.0 | not locked | 31.06 | 0.0 | 78.1 |
-| ss_cold, 150 MHz, 0 (stretch) | no figure | no figure | not locked | no figure | no figure | no figure |
+| ss_cold, 150 MHz, 0 (stretch) | 0.9987 | 8.4 | 264.8 | 0.23 | 6.4 | 89.6 |
 | ff_hot, 400 MHz, -1 | 1.0167 | 44.9 | not locked | 11.55 | 3.9 | 84.9 |
 | ff_hot, 400 MHz, 0 | 1.0164 | 44.8 | not locked | 13.96 | 5.0 | 98.7 |
 | ff_hot, 400 MHz, +1 | 1.0225 | 56.4 | not locked | 16.67 | 0.0 | 65.8 |
 | ff_hot, 200 MHz, -1 | 1.0776 | 397.6 | not locked | 4.30 | 11.9 | 76.3 |
 | ff_hot, 200 MHz, 0 | 1.0630 | 336.2 | not locked | 6.97 | 14.1 | 51.0 |
 | ff_hot, 200 MHz, +1 | 1.0999 | 499.5 | not locked | 7.60 | 0.0 | 64.9 |
-| ff_hot, 150 MHz, 0 (stretch) | no figure | no figure | not locked | no figure | no figure | no figure |
+| ff_hot, 150 MHz, 0 (stretch) | 1.1370 | 958.5 | not locked | 3.64 | 29.6 | 42.6 |
 | Limit | 0.98 to 1.02 | 10 | 400 | 2 | 10 (project) | 80 (project) |
 
 The loop locks at tt at 400 MHz from every start and at 200 MHz from reset. From both rails
 at 200 MHz at tt it is still converging at the end of the run, from the slow rail at ss_cold
-it settles on close to two periods (a harmonic lock), and at ff_hot the lock point lies on
+it stays far from lock at 400 MHz (D/T 1.83) and settles on two periods at 200 MHz (a
+harmonic lock), and at ff_hot the lock point lies on
 the flat end of the transconductor, as the tuning table below shows.
 
 Phase-step DNL at 400 MHz after mismatch (DNL bench, ten fixed-seed samples at tt, control
@@ -243,8 +244,8 @@ reached 25 CPU minutes (1,500 s).
 | Bench | Runs in CI | CPU per run, CI-2 | CPU per run, CI-1 |
 |---|---|---|---|
 | lock, 60 periods | 21 (3 corners, 2 references, 3 starts, and 150 MHz from reset) | 579 to 1,364 s | 317 to 468 s |
-| pulse, 52 periods at 400 MHz | 3 (one per corner) | PULSE400 | 622 to 724 s |
-| pulse, 52 periods at 200 MHz | 1 (tt) | PULSE200 | 864 s |
+| pulse, 52 periods at 400 MHz | 3 (one per corner) | 1,020 to 1,186 s | 622 to 724 s |
+| pulse, 52 periods at 200 MHz | 1 (tt) | not finished when this was written | 864 s |
 | dnl, secant search (6-period runs) and final run (8 periods) at 400 MHz | 10 samples at tt | 57 to 77 s a search run and 74 to 100 s for the final run, 5 to 6 search runs a sample | 240 to 326 s for the whole search |
 | stability, AC | 3 (one per corner) and 3 more for the planted fault | about 7 s | about 7 s |
 | delay_line steps on the extracted line, signoff/delay_line.toml | 3 (one per corner) | 108 to 112 s | not run |
@@ -253,7 +254,10 @@ reached 25 CPU minutes (1,500 s).
 | step accuracy (make accuracy) | not in CI | did not complete | about 16 minutes per sample (run ACC-1) |
 | measurement tests and the 512-code pulse_map bench | every CI run | under 2 s together | under 2 s |
 
-CI_TOTAL
+Run CI-2 took about 62 minutes of wall time on 8 cores up to its last pulse run, of which
+the first half-hour was shared with other simulations; with the larger pulse and lock runs it
+is well above the 30-minute aim and about 300 CPU minutes, so the lock and pulse benches'
+cost is the next thing to trim.
 
 ## Open items
 
