@@ -46,7 +46,7 @@ a W = 7 code that wraps through phase 0, one period measured per code):
 | Corner, reference | edge_error_lsb | power_mw | Limit |
 |---|---|---|---|
 | tt, 400 MHz | 0.183 | 4.40 | 0.5 LSB, 6 mW |
-| tt, 200 MHz (project row function_200mhz) | not finished when this was written | | 0.5 LSB |
+| tt, 200 MHz (project row function_200mhz) | 0.103 |  | 0.5 LSB |
 | ss_cold, 400 MHz | 0.226 | 3.68 | 0.5 LSB |
 | ff_hot, 400 MHz | 0.278 | 5.65 | 0.5 LSB |
 
@@ -245,7 +245,7 @@ reached 25 CPU minutes (1,500 s).
 |---|---|---|---|
 | lock, 60 periods | 21 (3 corners, 2 references, 3 starts, and 150 MHz from reset) | 579 to 1,364 s | 317 to 468 s |
 | pulse, 52 periods at 400 MHz | 3 (one per corner) | 1,020 to 1,186 s | 622 to 724 s |
-| pulse, 52 periods at 200 MHz | 1 (tt) | not finished when this was written | 864 s |
+| pulse, 52 periods at 200 MHz | 1 (tt) | 1,349 s | 864 s |
 | dnl, secant search (6-period runs) and final run (8 periods) at 400 MHz | 10 samples at tt | 57 to 77 s a search run and 74 to 100 s for the final run, 5 to 6 search runs a sample | 240 to 326 s for the whole search |
 | stability, AC | 3 (one per corner) and 3 more for the planted fault | about 7 s | about 7 s |
 | delay_line steps on the extracted line, signoff/delay_line.toml | 3 (one per corner) | 108 to 112 s | not run |
@@ -254,7 +254,8 @@ reached 25 CPU minutes (1,500 s).
 | step accuracy (make accuracy) | not in CI | did not complete | about 16 minutes per sample (run ACC-1) |
 | measurement tests and the 512-code pulse_map bench | every CI run | under 2 s together | under 2 s |
 
-Run CI-2 took about 62 minutes of wall time on 8 cores up to its last pulse run, of which
+Run CI-2 took about 67 minutes of wall time on 8 cores and ended with exit 0 (SIGNOFF PASS for
+the drawn line, SIGNOFF OPEN for the whole circuit), of which
 the first half-hour was shared with other simulations; with the larger pulse and lock runs it
 is well above the 30-minute aim and about 300 CPU minutes, so the lock and pulse benches'
 cost is the next thing to trim.
