@@ -46,7 +46,7 @@ a W = 7 code that wraps through phase 0, one period measured per code):
 | Corner, reference | edge_error_lsb | power_mw | Limit |
 |---|---|---|---|
 | tt, 400 MHz | 0.183 | 4.40 | 0.5 LSB, 6 mW |
-| tt, 200 MHz (project row function_200mhz) | 0.103 |  | 0.5 LSB |
+| tt, 200 MHz (project row function_200mhz) | 0.103 | 2.45 | 0.5 LSB |
 | ss_cold, 400 MHz | 0.226 | 3.68 | 0.5 LSB |
 | ff_hot, 400 MHz | 0.278 | 5.65 | 0.5 LSB |
 
