@@ -29,7 +29,7 @@ xline ref_p ref_n
 + ph_p27 ph_p28 ph_p29 ph_p30 ph_p31 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 ph_n8
 + ph_n9 ph_n10 ph_n11 ph_n12 ph_n13 ph_n14 ph_n15 ph_n16 ph_n17 ph_n18 ph_n19 ph_n20 ph_n21
 + ph_n22 ph_n23 ph_n24 ph_n25 ph_n26 ph_n27 ph_n28 ph_n29 ph_n30 ph_n31
-+ s_p s_n pre_p pre_n e_p e_n post_p post_n g11_p g11_n g19_p g19_n rst_p rst_n
++ s_p s_n pre_p pre_n e_p e_n post_p post_n g11_p g11_n g16_p g16_n g25_p g25_n rst_p rst_n
 + vbn vbp vdd 0 delay_line
 
 * taps: both selectors' input inverters and the route to them
@@ -71,14 +71,14 @@ xload_p14 ph_p14 vdd 0 tap_load
 xload_n14 ph_n14 vdd 0 tap_load
 xload_p15 ph_p15 vdd 0 tap_load
 xload_n15 ph_n15 vdd 0 tap_load
-xload_p16 ph_p16 vdd 0 tap_load
-xload_n16 ph_n16 vdd 0 tap_load
+xload_p16 ph_p16 vdd 0 tap_load route=3.5f
+xload_n16 ph_n16 vdd 0 tap_load route=3.5f
 xload_p17 ph_p17 vdd 0 tap_load
 xload_n17 ph_n17 vdd 0 tap_load
 xload_p18 ph_p18 vdd 0 tap_load
 xload_n18 ph_n18 vdd 0 tap_load
-xload_p19 ph_p19 vdd 0 tap_load route=3.5f
-xload_n19 ph_n19 vdd 0 tap_load route=3.5f
+xload_p19 ph_p19 vdd 0 tap_load
+xload_n19 ph_n19 vdd 0 tap_load
 xload_p20 ph_p20 vdd 0 tap_load
 xload_n20 ph_n20 vdd 0 tap_load
 xload_p21 ph_p21 vdd 0 tap_load
@@ -89,8 +89,8 @@ xload_p23 ph_p23 vdd 0 tap_load
 xload_n23 ph_n23 vdd 0 tap_load
 xload_p24 ph_p24 vdd 0 tap_load
 xload_n24 ph_n24 vdd 0 tap_load
-xload_p25 ph_p25 vdd 0 tap_load
-xload_n25 ph_n25 vdd 0 tap_load
+xload_p25 ph_p25 vdd 0 tap_load route=3.5f
+xload_n25 ph_n25 vdd 0 tap_load route=3.5f
 xload_p26 ph_p26 vdd 0 tap_load
 xload_n26 ph_n26 vdd 0 tap_load
 xload_p27 ph_p27 vdd 0 tap_load route=3.5f
@@ -115,8 +115,10 @@ xload_post_p post_p vdd 0 tap_load
 xload_post_n post_n vdd 0 tap_load
 xload_g11_p g11_p vdd 0 tap_load
 xload_g11_n g11_n vdd 0 tap_load
-xload_g19_p g19_p vdd 0 tap_load
-xload_g19_n g19_n vdd 0 tap_load
+xload_g16_p g16_p vdd 0 tap_load
+xload_g16_n g16_n vdd 0 tap_load
+xload_g25_p g25_p vdd 0 tap_load
+xload_g25_n g25_n vdd 0 tap_load
 
 .tran {tmax} {tstop} 0 {tmax}
 

@@ -1,9 +1,10 @@
 Lock of the delay-locked loop from reset or from a control rail
 
-.param fref=400e6 start=0
+.param fref=400e6 start=0 gap=0 steps=125
 .param period={1/fref}
-.param tmax={period/125}
-.param tstop={60*period}
+.param tmax={period/steps}
+.param gap_start={35*period}
+.param tstop={gap > 0 ? gap_start + (gap + 15)*period : 60*period}
 .param range1={fref > 240e6 ? vdd : 0}
 .param range0={(fref > 175e6 && fref < 240e6) || fref > 340e6 ? vdd : 0}
 
@@ -30,7 +31,15 @@ vrange0 range0_source 0 {range0}
 rrange0 range0_source range0 50
 
 * reference at 45% duty through 50 ohm
+* With a gap the reference stops after lock for gap periods. Both gate edges fall at the start of
+* a period, while the clock is low, so no pulse is cut short.
+.if (gap > 0)
+vclock clock_source 0 pulse(0 {vdd} {period/2} 50p 50p {0.45*period-50p} {period})
+vgate gate_source 0 pwl(0 1 {gap_start} 1 {gap_start+50p} 0 {gap_start+gap*period} 0 {gap_start+gap*period+50p} 1)
+bref ref_source 0 v = v(clock_source) * v(gate_source)
+.else
 vref ref_source 0 pulse(0 {vdd} {period/2} 50p 50p {0.45*period-50p} {period})
+.endif
 rref ref_source ref 50
 
 xcore ref iref enable range1 range0
@@ -107,11 +116,39 @@ xload_p31 ph_p31 vdd 0 selector_input_load
 xload_n31 ph_n31 vdd 0 selector_input_load
 
 * start from a control rail: -1 is the fast rail, +1 the slow one
-.param rail_offset={start*(vdd/2 - 0.3)}
+* start = 2 begins with the duty latch set and every cell of the line high, the state that a
+* latch without recovery would keep, with the control at mid-scale. The reset cell's output is
+* rst, so the list skips its own name, and the receiver starts unprimed.
+.param rail_offset={start == 2 ? 0 : start*(vdd/2 - 0.3)}
 .if (start == 0)
 .else
 .ic v(xcore.ctrl_p)={vdd/2 - rail_offset} v(xcore.ctrl_n)={vdd/2 + rail_offset}
 + v(xcore.sum_p)={vdd/2} v(xcore.sum_n)={vdd/2}
+.endif
+.if (start == 2)
+.ic v(xcore.ref_p)={vdd} v(xcore.ref_n)=0 v(xcore.rst_p)={vdd} v(xcore.rst_n)=0
++ v(xcore.xreceiver.primed)=0 v(xcore.xreceiver.d1)=0
++ v(xcore.xline.om3_p)={vdd} v(xcore.xline.om3_n)=0 v(xcore.xline.om2_p)={vdd} v(xcore.xline.om2_n)=0
++ v(xcore.xline.om1_p)={vdd} v(xcore.xline.om1_n)=0 v(xcore.xline.o0_p)={vdd} v(xcore.xline.o0_n)=0
++ v(xcore.xline.o1_p)={vdd} v(xcore.xline.o1_n)=0 v(xcore.xline.o2_p)={vdd} v(xcore.xline.o2_n)=0
++ v(xcore.xline.o3_p)={vdd} v(xcore.xline.o3_n)=0 v(xcore.xline.o5_p)={vdd} v(xcore.xline.o5_n)=0
++ v(xcore.xline.o6_p)={vdd} v(xcore.xline.o6_n)=0 v(xcore.xline.o7_p)={vdd} v(xcore.xline.o7_n)=0
++ v(xcore.xline.o8_p)={vdd} v(xcore.xline.o8_n)=0 v(xcore.xline.o9_p)={vdd} v(xcore.xline.o9_n)=0
++ v(xcore.xline.o10_p)={vdd} v(xcore.xline.o10_n)=0 v(xcore.xline.o11_p)={vdd} v(xcore.xline.o11_n)=0
++ v(xcore.xline.o12_p)={vdd} v(xcore.xline.o12_n)=0 v(xcore.xline.o13_p)={vdd} v(xcore.xline.o13_n)=0
++ v(xcore.xline.o14_p)={vdd} v(xcore.xline.o14_n)=0 v(xcore.xline.o15_p)={vdd} v(xcore.xline.o15_n)=0
++ v(xcore.xline.o16_p)={vdd} v(xcore.xline.o16_n)=0 v(xcore.xline.o17_p)={vdd} v(xcore.xline.o17_n)=0
++ v(xcore.xline.o18_p)={vdd} v(xcore.xline.o18_n)=0 v(xcore.xline.o19_p)={vdd} v(xcore.xline.o19_n)=0
++ v(xcore.xline.o20_p)={vdd} v(xcore.xline.o20_n)=0 v(xcore.xline.o21_p)={vdd} v(xcore.xline.o21_n)=0
++ v(xcore.xline.o22_p)={vdd} v(xcore.xline.o22_n)=0 v(xcore.xline.o23_p)={vdd} v(xcore.xline.o23_n)=0
++ v(xcore.xline.o24_p)={vdd} v(xcore.xline.o24_n)=0 v(xcore.xline.o25_p)={vdd} v(xcore.xline.o25_n)=0
++ v(xcore.xline.o26_p)={vdd} v(xcore.xline.o26_n)=0 v(xcore.xline.o27_p)={vdd} v(xcore.xline.o27_n)=0
++ v(xcore.xline.o28_p)={vdd} v(xcore.xline.o28_n)=0 v(xcore.xline.o29_p)={vdd} v(xcore.xline.o29_n)=0
++ v(xcore.xline.o30_p)={vdd} v(xcore.xline.o30_n)=0 v(xcore.xline.o31_p)={vdd} v(xcore.xline.o31_n)=0
++ v(xcore.xline.o32_p)={vdd} v(xcore.xline.o32_n)=0 v(xcore.xline.o33_p)={vdd} v(xcore.xline.o33_n)=0
++ v(xcore.xline.o34_p)={vdd} v(xcore.xline.o34_n)=0 v(xcore.xline.o35_p)={vdd} v(xcore.xline.o35_n)=0
++ v(xcore.xline.o36_p)={vdd} v(xcore.xline.o36_n)=0 v(xcore.xline.d37_p)={vdd} v(xcore.xline.d37_n)=0
++ v(xcore.xline.d38_p)={vdd} v(xcore.xline.d38_n)=0
 .endif
 
 .tran {tmax} {tstop} 0 {tmax}
@@ -119,9 +156,13 @@ xload_n31 ph_n31 vdd 0 selector_input_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.s_p) v(xcore.s_n) v(xcore.e_p) v(xcore.e_n) v(xcore.ctrl_p) v(xcore.ctrl_n) v(xcore.sum_p) v(xcore.sum_n)
+save v(xcore.s_p) v(xcore.s_n) v(xcore.g11_p) v(xcore.g11_n) v(xcore.g16_p) v(xcore.g16_n)
++ v(xcore.g25_p) v(xcore.g25_n) v(xcore.e_p) v(xcore.e_n) v(xcore.ctrl_p) v(xcore.ctrl_n)
++ v(xcore.sum_p) v(xcore.sum_n)
 run
-wrdata lock.dat v(xcore.s_p) v(xcore.s_n) v(xcore.e_p) v(xcore.e_n) v(xcore.ctrl_p) v(xcore.ctrl_n) v(xcore.sum_p) v(xcore.sum_n)
+wrdata lock.dat v(xcore.s_p) v(xcore.s_n) v(xcore.g11_p) v(xcore.g11_n) v(xcore.g16_p) v(xcore.g16_n)
++ v(xcore.g25_p) v(xcore.g25_n) v(xcore.e_p) v(xcore.e_n) v(xcore.ctrl_p) v(xcore.ctrl_n)
++ v(xcore.sum_p) v(xcore.sum_n)
 rusage time
 .endc
 

@@ -2,19 +2,22 @@
 .include cells/integrator.sp
 .include cells/phase_detector.sp
 .include cells/transconductor.sp
+.include cells/starve_bias.sp
+.include cells/bias_gen.sp
 
-* detector, integrator and transconductor load with ideal bias
+* detector, integrator and transconductor with their own bias in the 400 MHz band
 * The detector window is open with S and E both high, so both pairs load the summing nodes and
-* the detector common-mode loop is closed.
+* the detector common-mode loop is closed. The starve bias sets vbn, from which the detector
+* copies its current, as in the loop.
 .subckt loop_stage sum_p sum_n ctrl_p ctrl_n vdd vss
-iipd vss ipd 5u
-iiota vss iota 10u
-iitc vss itc 30u
-vfine vdd ifine 0
+iiref vdd iref 10u
+xbias iref vdd vdd iband itc iota vdd vss bias_gen
+xstarve iband ifine vbn vbp vdd vss starve_bias
 ven en_src vss {vdd}
 vsp s_src vss {vdd}
 vsn sb_src vss 0
-rsp en_src enable 50
+rsp en_src window 50
+rsi en_src enable 50
 rs1 s_src s_p 50
 rs2 sb_src s_n 50
 re1 s_src e_p 50
@@ -23,7 +26,7 @@ rr1 s_src pre_p 50
 rr2 sb_src pre_n 50
 ro1 sb_src post_p 50
 ro2 s_src post_n 50
-xpd s_p s_n e_p e_n pre_p pre_n post_p post_n enable sum_p sum_n ipd vdd vss phase_detector
+xpd s_p s_n e_p e_n pre_p pre_n post_p post_n window sum_p sum_n vbn vdd vss phase_detector
 xint sum_p sum_n ctrl_p ctrl_n enable iota vdd vss integrator
 xtc ctrl_p ctrl_n ifine itc vdd vss transconductor
 cwp ctrl_p vss 20f
@@ -63,7 +66,7 @@ ipcn vss spc_n dc 0 ac 0.5
 xpo spo_p spo_n cpo_p cpo_n vdd vss loop_stage
 ipop vss spo_p dc 0 ac 0.5
 ipon vss spo_n dc 0 ac 0.5
-cpdhold xpo.xpd.vdp vdd 1
+cpdhold xpo.xpd.pp vdd 1
 
 .ac dec 40 1k 100g
 

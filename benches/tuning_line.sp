@@ -27,15 +27,13 @@ xline ref_p ref_n
 + ph_p27 ph_p28 ph_p29 ph_p30 ph_p31 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 ph_n8
 + ph_n9 ph_n10 ph_n11 ph_n12 ph_n13 ph_n14 ph_n15 ph_n16 ph_n17 ph_n18 ph_n19 ph_n20 ph_n21
 + ph_n22 ph_n23 ph_n24 ph_n25 ph_n26 ph_n27 ph_n28 ph_n29 ph_n30 ph_n31
-+ s_p s_n pre_p pre_n e_p e_n post_p post_n g11_p g11_n g19_p g19_n rst_p rst_n
++ s_p s_n pre_p pre_n e_p e_n post_p post_n g11_p g11_n g16_p g16_n g25_p g25_n rst_p rst_n
 + vbn vbp vdd 0 delay_line
 xtransconductor ctrl_p ctrl_n ifine itc vdd 0 transconductor
 xstarve iband ifine vbn vbp vdd 0 starve_bias
-xbias iref range1 range0 iband itc ipd iguard iota vdd 0 bias_gen
+xbias iref range1 range0 iband itc iota vdd 0 bias_gen
 
 * bias outputs that the loop blocks would take, held at their working levels
-vipd ipd 0 0.6
-viguard iguard 0 0.6
 viota iota 0 0.6
 
 * routing between blocks, as in the core

@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias_gen iref range1 range0 iband itc ipd iguard iota vdd vss
+.subckt bias_gen iref range1 range0 iband itc iota vdd vss
 
 * bench current input
 * unit NMOS of 0.3/0.5 um at 0.25 uA; a plain diode, so the pin has a path to ground at power-up
@@ -16,65 +16,61 @@ xmp_cas_source cascode cascode_feed vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
 xmn_cas_replica cascode cascode replica vss sg13_lv_nmos w=0.3u l=0.3u m=40
 xmn_main_replica replica replica vss vss sg13_lv_nmos w=0.3u l=0.5u m=40
 
-* band segments into the master diode
-* 21, 9, 20 and 20 units give 5.25, 7.5, 10.25 and 17.5 uA, a quarter of the band
-* current that the line needs in the 150, 200, 280 and 400 MHz bands
-xmn_base base_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=21
-xmn_base_cas base_top cascode base_drain vss sg13_lv_nmos w=0.3u l=0.3u m=21
-xmn_base_sw master vdd base_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_r0 r0_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=9
-xmn_r0_cas r0_top cascode r0_drain vss sg13_lv_nmos w=0.3u l=0.3u m=9
-xmn_r0_sw master range0 r0_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_r1 r1_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=20
-xmn_r1_cas r1_top cascode r1_drain vss sg13_lv_nmos w=0.3u l=0.3u m=20
-xmn_r1_sw master range1 r1_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_both both_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=20
-xmn_both_cas both_top cascode both_drain vss sg13_lv_nmos w=0.3u l=0.3u m=20
-xmn_both_sw1 both_mid range1 both_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_both_sw0 master range0 both_mid vss sg13_lv_nmos w=2u l=0.13u
+* range pin inverters for the decoded segments
+xmp_range1_b range1_b range1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn_range1_b range1_b range1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp_range0_b range0_b range0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn_range0_b range0_b range0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* detector segments into their own diode
-* The line's delay per control volt grows about as 1/f^2 down the bands, so the detector
-* current falls as f^2 to hold the loop gain: 6, 4, 14 and 20 units give 1.5, 2.5, 5 and 10 uA.
-xmn_pd_base pd_base_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=6
-xmn_pd_base_cas pd_base_top cascode pd_base_drain vss sg13_lv_nmos w=0.3u l=0.3u m=6
-xmn_pd_base_sw pd_master vdd pd_base_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_pd_r0 pd_r0_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=4
-xmn_pd_r0_cas pd_r0_top cascode pd_r0_drain vss sg13_lv_nmos w=0.3u l=0.3u m=4
-xmn_pd_r0_sw pd_master range0 pd_r0_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_pd_r1 pd_r1_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=14
-xmn_pd_r1_cas pd_r1_top cascode pd_r1_drain vss sg13_lv_nmos w=0.3u l=0.3u m=14
-xmn_pd_r1_sw pd_master range1 pd_r1_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_pd_both pd_both_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=20
-xmn_pd_both_cas pd_both_top cascode pd_both_drain vss sg13_lv_nmos w=0.3u l=0.3u m=20
-xmn_pd_both_sw1 pd_both_mid range1 pd_both_top vss sg13_lv_nmos w=2u l=0.13u
-xmn_pd_both_sw0 pd_master range0 pd_both_mid vss sg13_lv_nmos w=2u l=0.13u
-xmp_pd_master pd_master pd_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
+* band current segments, one per band
+* The line's corner spread shrinks toward the low bands, so each band takes its own offset and
+* fine range: 7, 9, 10 and 5 units give 7, 9, 10 and 5 uA of band current.
+xmn_band0 band0_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=7
+xmn_band0_cas band0_top cascode band0_drain vss sg13_lv_nmos w=0.3u l=0.3u m=7
+xmn_band0_sw1 band0_mid range1_b band0_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_band0_sw0 band_master range0_b band0_mid vss sg13_lv_nmos w=2u l=0.13u
+xmn_band1 band1_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=9
+xmn_band1_cas band1_top cascode band1_drain vss sg13_lv_nmos w=0.3u l=0.3u m=9
+xmn_band1_sw1 band1_mid range1_b band1_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_band1_sw0 band_master range0 band1_mid vss sg13_lv_nmos w=2u l=0.13u
+xmn_band2 band2_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=10
+xmn_band2_cas band2_top cascode band2_drain vss sg13_lv_nmos w=0.3u l=0.3u m=10
+xmn_band2_sw1 band2_mid range1 band2_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_band2_sw0 band_master range0_b band2_mid vss sg13_lv_nmos w=2u l=0.13u
+xmn_band3 band3_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=5
+xmn_band3_cas band3_top cascode band3_drain vss sg13_lv_nmos w=0.3u l=0.3u m=5
+xmn_band3_sw1 band3_mid range1 band3_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_band3_sw0 band_master range0 band3_mid vss sg13_lv_nmos w=2u l=0.13u
 
-* master diode, 17.5 uA in the 400 MHz band
-* unit PMOS of 0.5/0.5 um, so each output ratio below is a count
-xmp_master master master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=7
+* transconductor tail segments, one per band
+* 5, 8, 22 and 66 units give 10, 16, 44 and 132 uA of itc. The 400 MHz band needs a fine range
+* near three times its lock current, the low bands much less.
+xmn_tc0 tc0_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=5
+xmn_tc0_cas tc0_top cascode tc0_drain vss sg13_lv_nmos w=0.3u l=0.3u m=5
+xmn_tc0_sw1 tc0_mid range1_b tc0_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_tc0_sw0 tc_master range0_b tc0_mid vss sg13_lv_nmos w=2u l=0.13u
+xmn_tc1 tc1_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=8
+xmn_tc1_cas tc1_top cascode tc1_drain vss sg13_lv_nmos w=0.3u l=0.3u m=8
+xmn_tc1_sw1 tc1_mid range1_b tc1_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_tc1_sw0 tc_master range0 tc1_mid vss sg13_lv_nmos w=2u l=0.13u
+xmn_tc2 tc2_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=22
+xmn_tc2_cas tc2_top cascode tc2_drain vss sg13_lv_nmos w=0.3u l=0.3u m=22
+xmn_tc2_sw1 tc2_mid range1 tc2_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_tc2_sw0 tc_master range0_b tc2_mid vss sg13_lv_nmos w=2u l=0.13u
+xmn_tc3 tc3_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=66
+xmn_tc3_cas tc3_top cascode tc3_drain vss sg13_lv_nmos w=0.3u l=0.3u m=66
+xmn_tc3_sw1 tc3_mid range1 tc3_top vss sg13_lv_nmos w=2u l=0.13u
+xmn_tc3_sw0 tc_master range0 tc3_mid vss sg13_lv_nmos w=2u l=0.13u
 
-* band-scaled outputs
+* transconductor tail, 8 times its diode of eight units
+xmp_tc_master tc_master tc_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=8
+xmp_itc itc tc_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=64
 
-* detector current, a quarter of its diode: 2.5 uA in the 400 MHz band
-xmp_ipd ipd pd_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=1
-
-* guard current, 1.6 uA in the 400 MHz band and 0.5 uA in the 200 MHz band
-* The line answers the control about two periods late, so a faster slew overshoots the
-* detector's window and the guard then limit-cycles between its two flags. Part of it
-* follows the detector's f^2 scaling and part the band's f, so the low band still crosses
-* its wider control range within the lock run.
-xmp_iguard_square iguard pd_master vdd vdd sg13_lv_pmos w=0.5u l=1.6u m=1
-xmp_iguard_linear iguard master vdd vdd sg13_lv_pmos w=0.5u l=3u m=1
-* itc at 1.5 times the band current, 105 uA in the 400 MHz band
-xmp_itc itc master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=42
-
-* band current, sunk from the starve mirror
-* 4 times the master: 70 uA in the 400 MHz band
-xmp_band band_diode master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=7
+* band current, sunk from the starve mirror, 4 times its diode
+xmp_band_master band_master band_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=2
+xmp_band band_diode band_master vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
 xmn_band_diode band_diode band_diode vss vss sg13_lv_nmos w=2u l=2u m=1
-xmn_band iband band_diode vss vss sg13_lv_nmos w=2u l=2u m=4
+xmn_band iband band_diode vss vss sg13_lv_nmos w=2u l=2u m=2
 
 * integrator bias, 10 uA in every band
 xmn_ota ota_drain iref vss vss sg13_lv_nmos w=0.3u l=0.5u m=40
@@ -83,6 +79,7 @@ xmp_ota_diode ota_diode ota_diode vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
 xmp_ota iota ota_diode vdd vdd sg13_lv_pmos w=0.5u l=0.5u m=4
 
 * local routing
-xw_master master vss cparasitic c=3f
 xw_band band_diode vss cparasitic c=3f
+xw_band_master band_master vss cparasitic c=3f
+xw_tc_master tc_master vss cparasitic c=3f
 .ends bias_gen

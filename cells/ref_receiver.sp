@@ -1,61 +1,88 @@
 * Reference receiver with duty latch
 .subckt ref_receiver ref tap_p tap_n enable ref_p ref_n vdd vss
 
-* reset buffer
-* A minimum first stage keeps the load on the reset cell close to its wire.
-xmr1p_p rb_p tap_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ minimum, light load on the cell
-xmr1n_p rb_p tap_p vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmr1p_n rb_n tap_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ minimum, light load on the cell
-xmr1n_n rb_n tap_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmr2p_p rst_p rb_p vdd vdd sg13_lv_pmos w=1.2u l=0.13u    $ drives the route and the latch reset gate
-xmr2n_p rst_p rb_p vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmr2p_n rst_n rb_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u    $ drives the route and the latch reset gate
-xmr2n_n rst_n rb_n vss vss sg13_lv_nmos w=0.6u l=0.13u
-xwrst_p rst_p vss cparasitic c=5f
-xwrst_n rst_n vss cparasitic c=5f
+* reset tap inputs
+* A small first stage keeps the reset cell's load close to its neighbours', and a twin on the
+* other side balances it. Both are skewed, with 0.2 um NMOS for a lower threshold at ss_cold.
+xmr1p rst_b tap_p vdd vdd sg13_lv_pmos w=0.15u l=0.13u    $ light load on the cell
+xmr1n rst_b tap_p vss vss sg13_lv_nmos w=0.4u l=0.2u      $ falls early on a rising tap
+xmr2p rst rst_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u       $ fan-out of three, rises early
+xmr2n rst rst_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmdp tap_dummy tap_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ twin of xmr1p
+xmdn tap_dummy tap_n vss vss sg13_lv_nmos w=0.4u l=0.2u   $ twin of xmr1n
+xwrst_b rst_b vss cparasitic c=0.5f
+xwrst rst vss cparasitic c=1f
+
+* enable inverter
+xmep enable_b enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ minimum, static control
+xmen enable_b enable vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * set window delay
 * long channel: its falling delay sets how long the set pulse lasts
-xmdp refd_b ref vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xmdn refd_b ref vss vss sg13_lv_nmos w=0.15u l=1u
+xmwp refd_b ref vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xmwn refd_b ref vss vss sg13_lv_nmos w=0.15u l=1u
 
-* set pulse, low from each rising ref edge until refd_b falls
+* latch state before the edge
+* d1 falls slowly after the latch sets, so during a set pulse it still shows the state before
+* the edge, and it rises again only while ref is low, so an edge that has cleared a stuck latch
+* cannot set it again. Its delay comes from a long channel like the set pulse's, so the two
+* track over corners.
+xmhp1 d1_x ref_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u      $ latch clear
+xmhp2 d1 ref d1_x vdd sg13_lv_pmos w=0.3u l=0.13u         $ and ref low
+xmhn d1 ref_p vss vss sg13_lv_nmos w=0.15u l=3u           $ three times xmwn, outlasts the set pulse
+
+* set pulse, low from each rising ref edge until refd_b falls, if the latch was clear
 xmsp1 set_b ref vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 xmsp2 set_b refd_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 xmsp3 set_b enable vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xmsn1 set_b ref sn1 vss sg13_lv_nmos w=1u l=0.13u    $ three in series, drives the wide set device
-xmsn2 sn1 refd_b sn2 vss sg13_lv_nmos w=1u l=0.13u
-xmsn3 sn2 enable vss vss sg13_lv_nmos w=1u l=0.13u
+xmsp4 set_b d1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xmsn1 set_b ref sn1 vss sg13_lv_nmos w=1.2u l=0.13u       $ four in series, drive the wide set device
+xmsn2 sn1 refd_b sn2 vss sg13_lv_nmos w=1.2u l=0.13u
+xmsn3 sn2 enable sn3 vss sg13_lv_nmos w=1.2u l=0.13u
+xmsn4 sn3 d1 vss vss sg13_lv_nmos w=1.2u l=0.13u
 
-* reset arming
-* arm charges while rst is low and, once rst rises, decays through the resistor towards rst_n, so the
-* reset stack conducts for about 200 ps after each rising rst edge
-xmarm arm rst_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrarm rst_n arm vss rhigh w=0.5u l=20u
+* stuck pulse, the same window whatever the latch holds
+xmtp1 stuck_b ref vdd vdd sg13_lv_pmos w=0.3u l=0.13u     $ minimum, drives one inverter
+xmtp2 stuck_b refd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmtp3 stuck_b enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmtn1 stuck_b ref tn1 vss sg13_lv_nmos w=0.45u l=0.13u    $ three in series
+xmtn2 tn1 refd_b tn2 vss sg13_lv_nmos w=0.45u l=0.13u
+xmtn3 tn2 enable vss vss sg13_lv_nmos w=0.45u l=0.13u
 
 * latch on the line input
-* Set and reset pulses drive ref_p directly against a weak keeper, so a reset reaches the line
-* input after one gate.
-xmset ref_p set_b vdd vdd sg13_lv_pmos w=2u l=0.13u    $ overpowers the keeper NMOS
-xmrs1 ref_p rst_p rs1 vss sg13_lv_nmos w=1.2u l=0.13u    $ two in series overpower the keeper PMOS; light load on rst_p
-xmrs2 rs1 arm vss vss sg13_lv_nmos w=2u l=0.13u
-xmkp ref_p ref_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u    $ keeper, weaker than every driver of ref_p
+* Set and reset drive ref_p directly against a weak keeper, so a reset reaches the line input
+* two inverters after the reset cell, about 0.16 ns at ss_cold.
+xmset ref_p set_b vdd vdd sg13_lv_pmos w=2u l=0.13u       $ overpowers the keeper NMOS
+xmrs1 ref_p rst rs1 vss sg13_lv_nmos w=4u l=0.2u ng=2     $ on top, so only ref_p discharges when rst rises
+xmrs2 rs1 primed vss vss sg13_lv_nmos w=8u l=0.2u ng=2    $ wide, already on, adds little to the stack
+xmclr ref_p enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u  $ clears the latch while enable is low
+xmkp ref_p ref_n vdd vdd sg13_lv_pmos w=0.15u l=0.2u      $ keeper, weaker than every driver of ref_p
 xmkn ref_p ref_n vss vss sg13_lv_nmos w=0.15u l=0.2u
-xmnp ref_n ref_p vdd vdd sg13_lv_pmos w=1.6u l=0.13u    $ drives c-3 and c-2 with their wires, about 8 fF
+xmnp ref_n ref_p vdd vdd sg13_lv_pmos w=1.6u l=0.13u      $ drives c-3 and c-2 with their wires, about 8 fF
 xmnn ref_n ref_p vss vss sg13_lv_nmos w=0.8u l=0.13u
 
-* enable clear
-* pulls ref_n high against its driver while enable is low; the keeper then clears ref_p
-xmclr ref_n enable vdd vdd sg13_lv_pmos w=2u l=0.13u
+* reset priming
+* The reset acts only on a rising reset tap that finds primed high. primed is set while the latch
+* is set and the reset tap is low, and cleared while the latch is clear, so a reset tap that is
+* still high from the previous pass cannot clear a new launch.
+xmpp1 pu1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u           $ reset tap low
+xmpp2 primed ref_n pu1 vdd sg13_lv_pmos w=1u l=0.13u      $ and the latch set; charges the reset gate in about 0.1 ns
+xmpn1 primed ref_n vss vss sg13_lv_nmos w=0.3u l=0.13u    $ cleared with the latch
+xmpn2 primed enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmqp primed_b primed vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmqn primed_b primed vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmkp2 primed primed_b vdd vdd sg13_lv_pmos w=0.15u l=1u   $ weak keeper
+xmkn2 primed primed_b vss vss sg13_lv_nmos w=0.15u l=1u   $ weak keeper
 
-* stuck-state recovery
-* A set pulse that finds the latch already set also arms the reset, so a latch left set with rst
-* high clears. held falls slowly after ref_p rises, so a latch that the same pulse sets does not
-* arm it, and rises quickly after a reset, ready for the next edge.
-xmhp held ref_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmhn hn ref_p vss vss sg13_lv_nmos w=0.15u l=0.13u
-xrheld held hn vss rhigh w=0.5u l=17u    $ with the capacitor, sets the slow fall
-xcheld held vss cap_cmim w=1.2u l=1.2u
-xmap1 ap1 held vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmap2 arm set_b ap1 vdd sg13_lv_pmos w=1u l=0.13u
+* stuck latch clear
+* A latch left set with every tap high never sees a rising reset tap. A reference edge that finds
+* it set since before the last low half of ref, with the reset tap high, clears it for the rest
+* of the pulse, and the next edge sets it as usual.
+xmtip stuck stuck_b vdd vdd sg13_lv_pmos w=1u l=0.13u     $ drives 3 um of gate
+xmtin stuck stuck_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmdip d1_b d1 vdd vdd sg13_lv_pmos w=1u l=0.13u           $ drives 3 um of gate
+xmdin d1_b d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmcs1 ref_p stuck cs1 vss sg13_lv_nmos w=3u l=0.2u ng=2   $ three in series clear ref_p within the pulse at ss_cold
+xmcs2 cs1 d1_b cs2 vss sg13_lv_nmos w=3u l=0.2u ng=2
+xmcs3 cs2 tap_dummy vss vss sg13_lv_nmos w=3u l=0.2u ng=2 $ the twin's output, off the reset path
 .ends ref_receiver

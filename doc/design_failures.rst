@@ -159,7 +159,10 @@ present detector and guard, one lock run at tt from reset at 400 MHz then
 settled at D/T 1.0045 with 32.6 ps of error, 12 mV of ripple and 19.6% of
 overshoot, against 4.2 ps and 0.26 mV for the first cell, and each lock run
 cost 669 s of CPU against 317 to 468 s. Both the cell and the loop currents
-have to change together, so the resized cell is not in the product yet.
+had to change together, so the resized cell went into the product only with
+the acquisition changes (detector and guard currents copied from vbn, the
+short latch reset, the new guard taps); the README's lock table gives the
+loop's figures with both.
 
 Compact array without the kit's PCells
 --------------------------------------
@@ -172,3 +175,83 @@ drawn for the resized cell above, and with the first cell's sizes it stops
 because the fold cell leaves no room for its drops. It also does not place the
 kit's PCells, which the specification asks for. The product keeps the PCell
 array until the cell is settled.
+
+Common-mode trim on a diode that fed both tails
+-----------------------------------------------
+
+When the detector's currents were changed to copies of the vbn diode, the
+first cut fed its PMOS tail and, through a second mirror, its NMOS tail from
+one PMOS diode, and the common-mode trim still drew from and fed that diode.
+The trim then moved In and Ip together, so it could not move the summing
+nodes' common mode. This was found by reading the netlist while the stability
+bench was brought up to the new ports, before any run. Fix: the PMOS tail has
+a diode of its own (pp), fed by a matched copy of vbn, and only that diode
+takes the trim. The stability bench holds pp for its open-loop run and now
+takes vbn from the real starve bias and bias generator.
+
+Auxiliary-tap loads left behind in the line-step bench
+------------------------------------------------------
+
+After the guard's taps moved from 11 and 19 to 11, 16 and 25, the drawn line
+failed its step_spread row (0.118 to 0.122 LSB against 0.1): tap 16 and tap
+25 crossed about 10 ps late and tap 19 10 ps early. The line-step bench still
+gave tap 19 the shorter selector route that stands for an auxiliary buffer's
+gate, and gave it to neither tap 16 nor tap 25. With the bench's loads on the
+new taps the row reads 0.078, 0.073 and 0.093 LSB at tt, ss_cold and ff_hot.
+The layout script and the netlist generator now take the line's order and
+taps from one file, scripts/line_plan.py.
+
+Line delay paired by count
+--------------------------
+
+The lock figures paired the k-th S edge after enable with the k-th E edge
+after it. In a ss_cold run at 400 MHz the line had passed one E edge whose S
+edge came before enable, so a line about 2% longer than the period was read
+as 0.022 periods. The figures now follow each S edge down the line through
+taps 11, 16 and 25 to its own E edge, which holds for any line shorter than
+2.6 periods; the DNL search follows it through tap 16. A unit test keeps the
+case.
+
+Unstarved delay of the resized cell
+-----------------------------------
+
+A least-squares fit of the nine points of each tuning run of the resized cell
+(TUNE-1, 400 MHz band) to D = a + b/I, with I the vbn diode current, holds
+within 3.3%, 4.4% and 2.7% at tt, ss_cold and ff_hot. The starved part b is
+nearly the same at every corner (122,000 to 139,000 ps uA), but the unstarved
+part a is 1,240 ps at tt, 1,740 ps at ss_cold and 1,010 ps at ff_hot, that is
+50%, 70% and 40% of the 2.5 ns period. At ss_cold the line therefore reaches only 0.969 T at the
+fast end of the control (237 uA), and at ff_hot it reaches 1.134 T at the slow
+end in the held-control bench and about 0.99 T in the loop, where the
+integrator's output common mode sits 88 mV above vdd/2 and the line runs
+about 9% faster than in the held-control bench at the same differential
+control. Neither corner can then lock at 400 MHz with the margins that the
+band plan asks for, and at ss_cold the lock point lies where the
+transconductor is nearly flat, so the loop gain there is about a tenth of the
+typical one. Moving band current cannot help, because the fast end at
+ss_cold is set by a, not by current. The next cell has to lower a at ss_cold,
+for example with a shorter stack than the three series NMOS devices that share
+1.08 V with vbn, before the 400 MHz lock rows can close at the corners.
+
+400 MHz lock at ss_cold and ff_hot: three attempts
+--------------------------------------------------
+
+The lock rows at 400 MHz are unmet at ss_cold and ff_hot after three recorded
+attempts, and stay on the open-items list with their best figures:
+
+1. First build (run CI-2): harmonic lock from the slow rail at ss_cold (D/T
+   1.828), and D/T 1.016 to 1.100 at ff_hot from every start, with the lock
+   point on the flat end of the transconductor.
+2. Resized cell with the translinear transconductor, the per-band plan and
+   the acquisition changes (lock runs LOCK-1): no harmonic lock at any
+   corner, but at ss_cold the line reaches only 0.966 T from the fast rail
+   and creeps from 1.04 T toward T from reset and from the slow rail with
+   about a tenth of the typical loop gain; at ff_hot every start ends at
+   0.988 to 0.993 T with the integrator at the end of its swing.
+3. 50% more transconductor tail current in the 400 MHz band and a third less
+   degeneration (tuning runs TUNE-2, not in the product): the ss_cold fast end
+   moved only from 0.969 to 0.929 T, because the cell's unstarved delay sets
+   it, and the ff_hot slow end moved from 1.134 to 1.072 T, the wrong way.
+
+The cause is the unstarved delay described in the entry above; the next step
+is a cell with a shorter NMOS stack, not more current.

@@ -20,7 +20,7 @@ for {set k 0} {$k < 32} {incr k} {lappend taps $k}
 proc simulate {name control step all_taps} {
     global root folder header netlist supply period periods search_periods taps
     set length [expr {$all_taps ? $periods : $search_periods}]
-    set vectors [list v(s_p) v(s_n) v(e_p) v(e_n)]
+    set vectors [list v(s_p) v(s_n) v(g16_p) v(g16_n) v(e_p) v(e_n)]
     if {$all_taps} {
         foreach k $taps {lappend vectors v(ph_p$k) v(ph_n$k)}
     }
@@ -57,12 +57,13 @@ proc edges_of {table positive negative} {
     return [measure::crossings $times $diff 0.0 rise]
 }
 
-# Delay from S to E of the last edge through the line
+# Delay from S to E of the last edge through the line, followed through tap 16
 proc line_delay {table} {
     global period
     set times [measure::column $table time]
-    set figures [measure::lock_figures [edges_of $table v(s_p) v(s_n)] [edges_of $table v(e_p) v(e_n)] \
-        $period 0 [lindex $times end] 1e-12 2]
+    set chain [list [edges_of $table v(s_p) v(s_n)] [edges_of $table v(g16_p) v(g16_n)] \
+        [edges_of $table v(e_p) v(e_n)]]
+    set figures [measure::lock_figures $chain $period 0 [lindex $times end] 1e-12 2]
     return [expr {[dict get $figures delay_periods] * $period}]
 }
 

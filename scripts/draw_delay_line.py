@@ -7,6 +7,8 @@ import sys
 import pya
 
 ROOT = os.path.abspath(globals().get("root", os.getcwd()))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from line_plan import AUX_TAPS, END_DUMMIES, FIRST, LAST, RESET_CELL, START_DUMMIES  # noqa: E402
 OUTPUT = os.path.join(ROOT, globals().get("output", "build/layout/delay_line.gds"))
 PICTURE = globals().get("picture", "")
 
@@ -38,11 +40,6 @@ ROW = {"tp": 0, "out": 1, "a": 2, "b": 3, "mn": 4, "tn": 5}
 BIAS = ("vbp", "vbn")
 
 # line order and floorplan
-FIRST, LAST = -3, 36
-END_DUMMIES = 2
-START_DUMMIES = 6
-RESET_CELL = 8
-AUX_TAPS = {-1: "s", 11: "g11", 19: "g19", 27: "pre", 31: "e", 35: "post"}
 ROW_DUMMIES = 4         # start dummies at the left end of the outward row
 FOLD_CELL = 15          # last cell of the outward row
 

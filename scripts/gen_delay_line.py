@@ -4,13 +4,12 @@
 #   python3 scripts/gen_delay_line.py cells/delay_line.sp
 #   python3 scripts/gen_delay_line.py --no-wire-loads build/layout/delay_line.sp
 # The cells' own sizes live in cells/delay_cell.sp and cells/tap_buffer.sp.
+import os
 import sys
 
-FIRST, LAST = -3, 36          # 3 pre-cursor, 32 main and 5 post-cursor cells
-END_DUMMIES = 2               # c37 and c38 load c35 and c36 as a real next cell would
-START_DUMMIES = 6             # row ends and fold of the drawn array, inputs tied off
-RESET_CELL = 8                # its output resets the duty latch in ref_receiver
-AUX_TAPS = {-1: "s", 11: "g11", 19: "g19", 27: "pre", 31: "e", 35: "post"}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from line_plan import AUX_TAPS, END_DUMMIES, FIRST, LAST, RESET_CELL, START_DUMMIES  # noqa: E402
+
 
 # estimated wire loads until the array is extracted
 CELL_WIRE_FF = 1.0            # cell to next cell and the cell after it
@@ -55,7 +54,7 @@ if not wire_loads:
     lines[2:2] = ["* Without estimated wire loads, for comparison with the drawn array"]
 ports = (["ref_p", "ref_n"] + [f"ph_p{k}" for k in range(32)] + [f"ph_n{k}" for k in range(32)]
          + ["s_p", "s_n", "pre_p", "pre_n", "e_p", "e_n", "post_p", "post_n",
-            "g11_p", "g11_n", "g19_p", "g19_n", "rst_p", "rst_n", "vbn", "vbp", "vdd", "vss"])
+            "g11_p", "g11_n", "g16_p", "g16_n", "g25_p", "g25_n", "rst_p", "rst_n", "vbn", "vbp", "vdd", "vss"])
 row = ".subckt delay_line"
 for port in ports:
     if len(row) + len(port) + 1 > 96:

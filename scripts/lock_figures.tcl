@@ -6,6 +6,7 @@ set folder [measure::setting SIGNOFF_DIR .]
 set frequency [measure::number SIGNOFF_FREF]
 set start [measure::number SIGNOFF_START]
 set supply [measure::number SIGNOFF_VDD]
+set gap [measure::number SIGNOFF_GAP 0]
 set period [expr {1.0 / $frequency}]
 set enable_time [expr {$start == 0 ? 5 * $period : 0.0}]
 
@@ -14,15 +15,38 @@ set table [measure::read_table [file join $folder lock.dat]]
 set times [measure::column $table time]
 set s_diff [measure::difference [measure::column $table v(xcore.s_p)] [measure::column $table v(xcore.s_n)]]
 set e_diff [measure::difference [measure::column $table v(xcore.e_p)] [measure::column $table v(xcore.e_n)]]
+set chain [list [measure::crossings $times $s_diff 0.0 rise]]
+foreach tap {g11 g16 g25} {
+    set tap_diff [measure::difference [measure::column $table v(xcore.${tap}_p)] [measure::column $table v(xcore.${tap}_n)]]
+    lappend chain [measure::crossings $times $tap_diff 0.0 rise]
+}
+lappend chain [measure::crossings $times $e_diff 0.0 rise]
 set control [measure::difference [measure::column $table v(xcore.ctrl_p)] [measure::column $table v(xcore.ctrl_n)]]
 set sum_p [measure::column $table v(xcore.sum_p)]
 set sum_n [measure::column $table v(xcore.sum_n)]
 set end_time [lindex $times end]
 
-# Line delay and last-tap error, cycle by cycle
-set s_edges [measure::crossings $times $s_diff 0.0 rise]
-set e_edges [measure::crossings $times $e_diff 0.0 rise]
-set figures [measure::lock_figures $s_edges $e_edges $period $enable_time $end_time 10e-12 10]
+# Line delay and last-tap error, cycle by cycle, each S edge followed down the line
+set s_edges [lindex $chain 0]
+set figures [measure::lock_figures $chain $period $enable_time $end_time 10e-12 10]
+
+# Return after a reference gap, from the first S edge after the longest pause
+if {$gap > 0} {
+    set restart {}
+    set longest 0.0
+    foreach previous [lrange $s_edges 0 end-1] next [lrange $s_edges 1 end] {
+        if {$next - $previous > $longest} {
+            set longest [expr {$next - $previous}]
+            set restart $next
+        }
+    }
+    set after_restart {}
+    foreach error_value [dict get $figures errors] cycle_time [dict get $figures cycle_times] {
+        if {$cycle_time > $restart} {lappend after_restart [format %.1f [expr {$error_value * 1e12}]]}
+    }
+    puts [format "lock_figures: reference stopped for %.1f periods; errors after the restart in ps: %s" \
+        [expr {$longest / $period - 1}] [lrange $after_restart 0 9]]
+}
 
 # Control and summing nodes over the last ten periods
 set window_start [expr {$end_time - 10 * $period}]

@@ -156,11 +156,18 @@ proc measure::average {times values from to} {
     return [expr {$area / $span}]
 }
 
-# Loop figures from the S and E rising edges of a lock run
+# Loop figures from the rising edges of a lock run along the line
 #
-# The k-th S edge after enable launches the k-th E edge, so the line delay is
-# paired by count. The error e = D - T is the last tap against the next S edge.
-proc measure::lock_figures {s_edges e_edges period t_enable t_end tolerance window} {
+# chain lists the rising edges of S, of taps part-way down the line and of E, in
+# line order. Each S edge after enable is followed to the first edge after it at
+# each tap in turn, which is its own edge as long as no hop takes a period; with
+# taps 11, 16 and 25 between S and E that holds for any line shorter than 2.6
+# periods. An edge that two launches reach marks a pulse the line swallowed, and
+# only its first launch keeps it. The error e = D - T is the last tap against the
+# next S edge.
+proc measure::lock_figures {chain period t_enable t_end tolerance window} {
+    set s_edges [lindex $chain 0]
+    set e_edges [lindex $chain end]
     set launched {}
     foreach edge $s_edges {
         if {$edge >= $t_enable} {lappend launched $edge}
@@ -168,19 +175,36 @@ proc measure::lock_figures {s_edges e_edges period t_enable t_end tolerance wind
     if {[llength $launched] == 0} {
         error "measure: no S edge after enable"
     }
-    set first_s [lindex $launched 0]
+    set pairs 0
+    set starts {}
     set arrived {}
-    foreach edge $e_edges {
-        if {$edge > $first_s} {lappend arrived $edge}
+    foreach launch $launched {
+        set edge $launch
+        foreach tap_edges [lrange $chain 1 end] {
+            set next {}
+            foreach candidate $tap_edges {
+                if {$candidate > $edge} {
+                    set next $candidate
+                    break
+                }
+            }
+            if {$next eq ""} break
+            set edge $next
+        }
+        if {$next eq ""} break
+        if {[llength $arrived] > 0 && $edge == [lindex $arrived end]} continue
+        lappend starts $launch
+        lappend arrived $edge
+        incr pairs
     }
-    set pairs [expr {min([llength $launched], [llength $arrived])}]
     if {$pairs < $window + 2} {
         error "measure: only $pairs line edges after enable, need [expr {$window + 2}]"
     }
-    set last_e [lindex $arrived [expr {$pairs - 1}]]
+    set last_e [lindex $e_edges end]
     if {$t_end - $last_e > 2.0 * $period} {
         error "measure: the line stopped, last E edge at $last_e with the run ending at $t_end"
     }
+    set launched $starts
 
     set errors {}
     set cycle_times {}

@@ -89,6 +89,14 @@ near "excursion" {measure::excursion {0 1 2 3} {0.6 0.65 0.52 0.6} 0.6 0 3} 0.08
 near "average of a ramp" {measure::average {0 1 2} {0 1 2} 0 2} 1.0 1e-12
 
 puts "measure: lock figures"
+# Edges of a tap part-way down the line, from each S edge and its own E edge
+proc partway {s_edges e_edges fraction} {
+    set edges {}
+    foreach s $s_edges e $e_edges {lappend edges [expr {$s + $fraction * ($e - $s)}]}
+    return [lsort -real $edges]
+}
+proc halfway {s_edges e_edges} {return [partway $s_edges $e_edges 0.5]}
+proc thirds {s_edges e_edges k} {return [partway $s_edges $e_edges [expr {$k / 3.0}]]}
 set period 2.5e-9
 # Errors decay by 0.6 a cycle from +200 ps, with one overshoot of -12 ps
 set error_list {200e-12 120e-12 72e-12 30e-12 -12e-12 -6e-12 3e-12 1e-12 0 0 0 0 0 0 0 0 0 0 0 0}
@@ -100,7 +108,7 @@ for {set k 0} {$k < [llength $error_list]} {incr k} {
     lappend e_edges [expr {$launch + $period + [lindex $error_list $k]}]
 }
 set t_end [expr {[lindex $e_edges end] + 0.5e-9}]
-set figures [measure::lock_figures $s_edges $e_edges $period 0.5e-9 $t_end 10e-12 10]
+set figures [measure::lock_figures [list $s_edges [halfway $s_edges $e_edges] $e_edges] $period 0.5e-9 $t_end 10e-12 10]
 near "delay in periods at lock" {dict get $figures delay_periods} 1.0 1e-9
 near "lock time at the fifth cycle" {dict get $figures lock_time} [expr {[lindex $e_edges 5] - 0.5e-9}] 1e-15
 near "overshoot is 12 of 200" {dict get $figures overshoot} 0.06 1e-9
@@ -114,7 +122,7 @@ foreach order [list $late_list [lreverse $late_list]] label {forward reversed} {
         lappend s_edges $launch
         lappend e_edges [expr {$launch + $period + [lindex $order $k]}]
     }
-    set figures [measure::lock_figures $s_edges $e_edges $period 0 [expr {[lindex $e_edges end] + 1e-9}] 10e-12 12]
+    set figures [measure::lock_figures [list $s_edges [halfway $s_edges $e_edges] $e_edges] $period 0 [expr {[lindex $e_edges end] + 1e-9}] 10e-12 12]
     near "worst error picked, $label" {dict get $figures error} 9e-12 1e-16
 }
 # A line twice too long reads 2 periods, with E and S swapped it reads none
@@ -124,11 +132,22 @@ for {set k 0} {$k < 20} {incr k} {
     lappend s_edges [expr {1e-9 + $k * $period}]
     lappend e_edges [expr {1e-9 + $k * $period + 2.02 * $period}]
 }
-set figures [measure::lock_figures $s_edges $e_edges $period 0 [expr {[lindex $e_edges end] + 1e-9}] 10e-12 10]
+set figures [measure::lock_figures [list $s_edges [thirds $s_edges $e_edges 1] [thirds $s_edges $e_edges 2] $e_edges] $period 0 [expr {[lindex $e_edges end] + 1e-9}] 10e-12 10]
 near "long line in periods" {dict get $figures delay_periods} 2.02 1e-9
 report "long line never locks" [expr {[dict get $figures lock_time] eq ""}] "lock time [dict get $figures lock_time]"
-fails "stopped line" {measure::lock_figures $s_edges [lrange $e_edges 0 12] $period 0 [expr {[lindex $e_edges end] + 10e-9}] 10e-12 10} "*stopped*"
-fails "no edges" {measure::lock_figures {} {} $period 0 1e-6 10e-12 10} "*no S edge*"
+fails "stopped line" {measure::lock_figures [list $s_edges [thirds $s_edges $e_edges 1] [thirds $s_edges $e_edges 2] [lrange $e_edges 0 12]] $period 0 [expr {[lindex $e_edges end] + 10e-9}] 10e-12 10} "*stopped*"
+fails "no edges" {measure::lock_figures {{} {}} $period 0 1e-6 10e-12 10} "*no S edge*"
+# A line just over one period, with a stray start-up E edge before the first launch, reads
+# 1.022 periods, where pairing by count read 0.022
+set s_edges {}
+set e_edges {0.8e-9}
+for {set k 0} {$k < 20} {incr k} {
+    lappend s_edges [expr {1e-9 + $k * $period}]
+    lappend e_edges [expr {1e-9 + $k * $period + 1.022 * $period}]
+}
+set chain [list $s_edges [thirds $s_edges [lrange $e_edges 1 end] 1] [thirds $s_edges [lrange $e_edges 1 end] 2] $e_edges]
+set figures [measure::lock_figures $chain $period 0 [expr {[lindex $e_edges end] + 1e-9}] 10e-12 10]
+near "line just over a period" {dict get $figures delay_periods} 1.022 1e-9
 
 puts "measure: pulse edges"
 set period 2.5e-9

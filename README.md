@@ -22,7 +22,7 @@ end of each band.
 
 ```
 ref ─► ref_receiver ─► delay_line: 3 pre-cursor, 32 main, 5 post-cursor cells, tap buffers
-        ▲ duty latch          │ phi0..phi31            │ S  pre  E  post      │ phi11 phi19
+        ▲ duty latch          │ phi0..phi31            │ S  pre  E  post      │ phi11 16 25
         └── reset tap ◄───────┤                        ▼                      ▼
    phase_selector (start) ─┐  │               phase_detector ─► integrator ◄─ range_guard
    phase_selector (end)  ──┴► edge_combiner ─► pulse_p/n           │ ctrl_p/n
@@ -210,25 +210,36 @@ the logic that registers codes and blanks the pulse meanwhile is not built yet.
 
 ## Operation
 
-The reference enters ref_receiver, whose latch is set by the rising edge of ref and reset by
-the rising edge of cell 8's output through its own buffer. Cell 8 lies four cells ahead of
-phi12, which makes up for the buffer and latch delay at 400 MHz, so the line input is high
-for close to D/2 and every tap has close to 50% duty whatever the
-reference duty. A reference edge that finds the
-latch still set with that tap high clears it, so the line cannot stick with every tap high,
-and enable low clears it as well.
+The reference enters ref_receiver, whose latch is set by the rising edge of ref and reset,
+through two inverters, by the rising output of cell 4, so the line input is high for about
+5/32 of the line delay plus the two inverters' delay, and a pulse still runs down the
+line when the line is twice the period long. The reset acts only on a reset-cell edge that
+follows a set (the receiver's primed node), so an edge still in the line from the previous
+pass cannot clear a new launch. A reference edge that finds the latch set since before the
+last low half of ref, with the reset cell's output high, clears it, so the line cannot stick
+with every tap high; enable low clears it as well.
 
 Each delay cell is a starved NAND of its main input and of the output two cells back (the
 feedforward), one per side, with small cross-coupled inverters between the sides. The
 feedforward input releases the rising output early and the main input the falling one, so no
 path fights another. The band current and the transconductor's fine current add in
-starve_bias, which drives vbn and vbp to every cell.
+starve_bias, which drives vbn and vbp to every cell. The translinear transconductor splits
+its band-scaled tail in the ratio in which its degenerated input pair splits a reference
+that follows vdd less one threshold, so its steering range follows the integrator's swing.
 
 The detector compares S (the last pre-cursor tap) of the next period with E (tap 31) inside a
 window from tap 27 to tap 35 and steers In and Ip into the summing nodes of the integrator.
-Outside its range the guard samples tap 11 and tap 19 on the rising edge of S and steers a
-small current until the detector's range is reached. The detector current falls as the square
-of the band frequency, so the loop gain stays near 0.2 in every band.
+Both currents are copies of the vbn diode current (a sixth each), so the loop gain
+(In + Ip)·KDL/Cint, with KDL close to T·gm/I, follows the transconductor's gm rather than the
+band or corner. The guard samples the taps on the rising edge of S: a long flag when tap 11 or
+tap 16 is high, a short flag when tap 25 is still low. A flag acts only when two successive S
+edges agree on it, and not before the third S edge after enable, so neither a stray edge nor
+a line whose bias has not settled moves the control. Two reference edges without an S edge
+between them mark a dead line, which takes the long drive. The guard current is a 42nd of the
+vbn diode current, four times that beyond tap 16, so it moves the line by a similar share of a
+period in every band and corner. The detector's window is armed by a reference edge until the
+S edge that it launched has fallen, so after a reference gap it acts only on a fresh edge, and
+it stays shut while the guard drives.
 
 The edge combiner sets its pulse from the rising edge of the start tap and clears it from the
 rising edge of the end tap, through identical paths, so tap duty places no edge.
