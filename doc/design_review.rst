@@ -234,3 +234,26 @@ Where a case is not closed yet, the open-items list says so with its figures.
      - The detector acts only on a window that a fresh S edge has reached,
        and the guard only on a flag that two successive S edges agree on.
      - lock run at tt with a ten-period reference gap after lock
+
+Status of cases K1 to K5 and A1 to A5 after the resized cell and the acquisition changes,
+from the signoff sim runs of the circuit of commit 420cca2 (lock runs LOCK-1, stuck-latch
+runs LATCH-1, gap run GAP-1, step run STEP-1, tuning runs TUNE-1), outside CI:
+
+- K1, K2 (flat lock point at ff_hot, lost S pulses at ss_cold): no harmonic lock at any
+  corner, and no S pulse lost later than seven periods after enable (read from every
+  LOCK-1 run); ff_hot still ends at 0.988 to 0.993 T at 400 MHz, at the end of the
+  integrator's swing. Open, with three recorded attempts.
+- K3 (outcome from reset depends on numerical noise): the ss_cold 200 MHz start from reset
+  ended at D/T 0.99793 with 15.3 ps of error at T/125 and at 0.99782 with 15.3 ps at T/100
+  (STEP-1), the same state. Closed.
+- K4 (corner spread): 1.63 at zero control against the target 1.5; the cell's unstarved delay
+  is the cause (design failures). Open.
+- K5, A2 (guard slew and loop gain): both rails at 200 MHz lock at tt; the delay per control
+  volt times the lock current still differs by a factor of 2.9 between ss_cold and tt at
+  400 MHz (TUNE-1). Open at 400 MHz.
+- A3 (stuck latch): the start with the latch set and every tap high locks at 200 MHz at tt,
+  ss_cold and ff_hot (D/T 0.99894, 0.99818, 0.9986; LATCH-1). Closed; project row
+  latch_recovery.
+- A5 (reference gap): the loop stays near lock, but the error rises to 29.5 ps after the
+  restart and is back to 8.4 ps fifteen periods later (GAP-1), because the line's delay follows
+  its own switching activity through vbn and vbp. Open; project row reference_gap.

@@ -124,7 +124,10 @@ proc search_control {tag step x0 x1} {
 }
 
 # Find the control and the step delays there
-set control [search_control search $step 0.0 -0.2]
+# The search starts from two controls on either side of the typical corner's lock point
+# (-0.34 V in the held-control tuning run TUNE-1), so that the secant brackets it on the
+# curved slow side of the tuning curve rather than approaching from the flat fast side.
+set control [search_control search $step -0.3 -0.4]
 set result [measure::dnl [tap_edges [simulate final $control $step 1]]]
 
 # Repeat the search and the steps with a 2 ps step
