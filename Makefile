@@ -27,8 +27,8 @@ check_generated: pulse_map phase_selector line
 
 # Typical-corner lock and pulse runs
 typical:
-	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at fref=4e8 --at start=0
-	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at fref=2e8 --at start=0
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at fref=4e8 --at start=0 --at gap=0
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt --at fref=2e8 --at start=0 --at gap=0
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt
 
 # Step accuracy of the DNL bench against a 2 ps step

@@ -3,7 +3,7 @@ Lock of the delay-locked loop from reset or from a control rail
 .param fref=400e6 start=0 gap=0 steps=125
 .param period={1/fref}
 .param tmax={period/steps}
-.param gap_start={35*period}
+.param gap_start={55*period}
 .param tstop={gap > 0 ? gap_start + (gap + 15)*period : 60*period}
 .param range1={fref > 240e6 ? vdd : 0}
 .param range0={(fref > 175e6 && fref < 240e6) || fref > 340e6 ? vdd : 0}
@@ -31,7 +31,8 @@ vrange0 range0_source 0 {range0}
 rrange0 range0_source range0 50
 
 * reference at 45% duty through 50 ohm
-* With a gap the reference stops after lock for gap periods. Both gate edges fall at the start of
+* With a gap the reference stops for gap periods from period 55, ten periods after the typical
+* corner locks from reset at 400 MHz. Both gate edges fall at the start of
 * a period, while the clock is low, so no pulse is cut short.
 .if (gap > 0)
 vclock clock_source 0 pulse(0 {vdd} {period/2} 50p 50p {0.45*period-50p} {period})

@@ -255,3 +255,13 @@ attempts, and stay on the open-items list with their best figures:
 
 The cause is the unstarved delay described in the entry above; the next step
 is a cell with a shorter NMOS stack, not more current.
+
+Reference gap before lock
+-------------------------
+
+The first gap run stopped the reference at period 35, but at tt and 400 MHz the
+loop locks from reset at about period 45, so the run read 29.5 ps after the
+restart and the reference_gap row failed on the unfinished lock rather than on
+the gap. A repeat with vbn and vbp saved showed that they drift by about 4 mV
+while the line is idle. Fix: the gap starts at period 55; the first error after
+the restart is then -30 ps and the last ten stay within 7.5 ps.

@@ -237,7 +237,7 @@ Where a case is not closed yet, the open-items list says so with its figures.
 
 Status of cases K1 to K5 and A1 to A5 after the resized cell and the acquisition changes,
 from the signoff sim runs of the circuit of commit 420cca2 (lock runs LOCK-1, stuck-latch
-runs LATCH-1, gap run GAP-1, step run STEP-1, tuning runs TUNE-1), outside CI:
+runs LATCH-1, gap runs GAP-1 and GAP-2, step run STEP-1, tuning runs TUNE-1), outside CI:
 
 - K1, K2 (flat lock point at ff_hot, lost S pulses at ss_cold): no harmonic lock at any
   corner, and no S pulse lost later than seven periods after enable (read from every
@@ -254,6 +254,7 @@ runs LATCH-1, gap run GAP-1, step run STEP-1, tuning runs TUNE-1), outside CI:
 - A3 (stuck latch): the start with the latch set and every tap high locks at 200 MHz at tt,
   ss_cold and ff_hot (D/T 0.99894, 0.99818, 0.9986; LATCH-1). Closed; project row
   latch_recovery.
-- A5 (reference gap): the loop stays near lock, but the error rises to 29.5 ps after the
-  restart and is back to 8.4 ps fifteen periods later (GAP-1), because the line's delay follows
-  its own switching activity through vbn and vbp. Open; project row reference_gap.
+- A5 (reference gap): with the gap after lock (period 55, run GAP-2) the first error after
+  the restart is -30 ps, because vbn and vbp drift by about 4 mV while the line is idle, and the
+  last ten errors stay within 7.5 ps. Closed; project row reference_gap. The first gap run
+  (GAP-1) began the gap at period 35, before lock, and read 29.5 ps.

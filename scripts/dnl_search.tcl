@@ -138,8 +138,8 @@ if {$accuracy} {
     set fine_control [search_control fine $fine_step $control [expr {$control + 0.005}]]
     set fine [measure::dnl [tap_edges [simulate fine_final $fine_control $fine_step 1]]]
     set worst 0.0
-    foreach coarse_step [dict get $result steps] fine_step [dict get $fine steps] {
-        set worst [expr {max($worst, abs($coarse_step - $fine_step))}]
+    foreach coarse_tap_step [dict get $result steps] fine_tap_step [dict get $fine steps] {
+        set worst [expr {max($worst, abs($coarse_tap_step - $fine_tap_step))}]
     }
     puts [format "accuracy_step_ps = %.3f" [expr {$step * 1e12}]]
     puts [format "accuracy_reference_step_ps = %.3f" [expr {$fine_step * 1e12}]]

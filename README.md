@@ -33,130 +33,177 @@ iref ─► bias_gen ─► band current ─► starve_bias ◄─ fine current 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, except the drawn delay
-line's own row, which is judged on its extraction. Unless a paragraph names another run, all
-of them come from run CI-2: `.ci/run` on a clean clone of commit bf2b383 (2026-12-20), which
-runs `make test` and so `signoff run` on both configurations. The circuit of that commit is
-the first build's, with the line's end loads made dummy cells, six start dummies with tied
-inputs, and the reset buffer and the guard's dummy gates moved into their blocks.
+Unless a paragraph names another run, every figure below comes from run CI-3: `.ci/run` on a
+clean clone of commit a7ec118 (2026-12-20), which runs `make test` and so `signoff run` on
+both configurations, and ended with exit 0 (SIGNOFF PASS for the drawn line, SIGNOFF OPEN for
+the whole circuit). Every figure is from the schematic with estimated wire loads, except the
+drawn line's own row, which is judged on its extraction. The circuit is the resized cell with
+the translinear transconductor and per-band bias plan, the two-inverter latch reset from cell
+4, the guard taps 11, 16 and 25, and detector and guard currents copied from vbn. The commits
+after a7ec118 move the reference gap in the lock bench to after lock (period 55) and change
+only documents, the open-items list and a print of the accuracy bench.
+
+Which bands lock at every corner: the 200 MHz band ends within 0.998 to 1.002 T from every
+start at all three corners, with the error inside 10 ps at tt and from reset and the fast rail
+at ff_hot, and 12.7 to 26.7 ps, still converging, at ss_cold and from the slow rail at ff_hot.
+The 400 MHz band locks at tt only. The 150 MHz stretch band locks from reset at all three
+corners.
 
 Main function and power (pulse bench, from reset, ref at 55% duty, codes W = 1, 15, 16, 5 and
 a W = 7 code that wraps through phase 0, one period measured per code):
 
 | Corner, reference | edge_error_lsb | power_mw | Limit |
 |---|---|---|---|
-| tt, 400 MHz | 0.183 | 4.40 | 0.5 LSB, 6 mW |
-| tt, 200 MHz (project row function_200mhz) | 0.103 | 2.45 | 0.5 LSB |
-| ss_cold, 400 MHz | 0.226 | 3.68 | 0.5 LSB |
-| ff_hot, 400 MHz | 0.278 | 5.65 | 0.5 LSB |
+| tt, 400 MHz | 0.229 | 4.90 | 0.5 LSB, 6 mW |
+| tt, 200 MHz (project row function_200mhz) | 0.160 | 2.62 | 0.5 LSB |
+| ss_cold, 400 MHz | 0.487 | 4.10 | 0.5 LSB |
+| ff_hot, 400 MHz | 0.380 | 6.27 | 0.5 LSB |
+
+At ss_cold and ff_hot the 400 MHz line is not locked when the codes are measured (D/T about
+1.02 and 0.99), which is most of the edge error there; the power row stands at tt only.
 
 Lock (lock bench, ref at 45% duty, 60 periods; start -1 is the fast control rail, 0 the
-enable reset after a supply ramp, +1 the slow rail). "Not locked" means that the error never
-stayed within 10 ps before the run ended, so the bench prints no lock time.
+enable reset after a supply ramp, +1 the slow rail, "stuck latch" the start with the duty
+latch set and every tap high, design review case A3; the gap run stops the reference for ten
+periods). "Not locked" means that the error never stayed within 10 ps before the run ended,
+so the bench prints no lock time. The analysis time is ngspice's own, on a machine that ran
+other simulations at the same time.
 
-| Corner, reference, start | delay_periods | error_ps | lock_time_ns | ripple_mv | overshoot_pct | sum_cm_excursion_mv |
-|---|---|---|---|---|---|---|
-| tt, 400 MHz, -1 | 0.9986 | 6.2 | 104.4 | 0.99 | 32.4 | 24.9 |
-| tt, 400 MHz, 0 | 0.9983 | 4.3 | 71.9 | 0.39 | 14.8 | 332.0 |
-| tt, 400 MHz, +1 | 0.9984 | 4.9 | 94.4 | 0.48 | 19.4 | 15.5 |
-| tt, 200 MHz, -1 | 1.0404 | 504.1 | not locked | 13.98 | 28.5 | 39.2 |
-| tt, 200 MHz, 0 | 0.9994 | 3.1 | 143.5 | 0.17 | 34.3 | 79.4 |
-| tt, 200 MHz, +1 | 1.0330 | 433.0 | not locked | 12.53 | 21.0 | 28.0 |
-| tt, 150 MHz, 0 (stretch) | 0.9973 | 28.4 | not locked | 0.39 | 62.3 | 68.3 |
-| ss_cold, 400 MHz, -1 | 0.9940 | 16.5 | not locked | 10.65 | 0.0 | 85.6 |
-| ss_cold, 400 MHz, 0 | 0.9974 | 6.6 | 82.3 | 13.30 | 22.2 | 382.4 |
-| ss_cold, 400 MHz, +1 | 1.8282 | 2070.5 | not locked | 93.70 | 0.0 | 92.1 |
-| ss_cold, 200 MHz, -1 | 0.9973 | 28.1 | not locked | 1.87 | 19.9 | 81.0 |
-| ss_cold, 200 MHz, 0 | 0.9980 | 14.9 | 243.8 | 0.63 | 53.1 | 131.9 |
-| ss_cold, 200 MHz, +1 | 2.0260 | 5130.0 | not locked | 31.06 | 0.0 | 78.1 |
-| ss_cold, 150 MHz, 0 (stretch) | 0.9987 | 8.4 | 264.8 | 0.23 | 6.4 | 89.6 |
-| ff_hot, 400 MHz, -1 | 1.0167 | 44.9 | not locked | 11.55 | 3.9 | 84.9 |
-| ff_hot, 400 MHz, 0 | 1.0164 | 44.8 | not locked | 13.96 | 5.0 | 98.7 |
-| ff_hot, 400 MHz, +1 | 1.0225 | 56.4 | not locked | 16.67 | 0.0 | 65.8 |
-| ff_hot, 200 MHz, -1 | 1.0776 | 397.6 | not locked | 4.30 | 11.9 | 76.3 |
-| ff_hot, 200 MHz, 0 | 1.0630 | 336.2 | not locked | 6.97 | 14.1 | 51.0 |
-| ff_hot, 200 MHz, +1 | 1.0999 | 499.5 | not locked | 7.60 | 0.0 | 64.9 |
-| ff_hot, 150 MHz, 0 (stretch) | 1.1370 | 958.5 | not locked | 3.64 | 29.6 | 42.6 |
-| Limit | 0.98 to 1.02 | 10 | 400 | 2 | 10 (project) | 80 (project) |
+| Corner, reference, start | delay_periods | error_ps | lock_time_ns | ripple_mv | overshoot_pct | sum_cm_excursion_mv | Analysis time (s) |
+|---|---|---|---|---|---|---|---|
+| tt, 400 MHz, -1 | 0.9975 | 6.2 | 111.9 | 0.45 | 13.0 | 29.0 | 914 |
+| tt, 400 MHz, 0 | 0.9971 | 7.3 | 99.4 | 0.45 | 20.9 | 346.0 | 907 |
+| tt, 400 MHz, +1 | 0.9968 | 40.0 | 146.9 | 8.03 | 21.3 | 35.8 | 914 |
+| tt, 400 MHz, 0, gap 10 | 1.0033 | 29.5 | 136.9 | 10.99 | 20.9 | 346.0 | 407 |
+| tt, 200 MHz, -1 | 0.9991 | 4.7 | 193.4 | 0.29 | 0.9 | 39.4 | 1034 |
+| tt, 200 MHz, 0 | 0.9990 | 5.3 | 138.4 | 0.17 | 15.1 | 75.8 | 986 |
+| tt, 200 MHz, +1 | 0.9990 | 5.4 | 198.4 | 0.15 | 0.3 | 33.7 | 1028 |
+| tt, 200 MHz, stuck latch | 0.9989 | 5.3 | 133.4 | 0.16 | 5.0 | 14.5 | 599 |
+| tt, 150 MHz, 0 | 0.9992 | 5.1 | 164.4 | 0.15 | 28.8 | 65.3 | 578 |
+| ss_cold, 400 MHz, -1 | 0.9780 | 61.1 | not locked | 14.24 | 0.0 | 91.5 | 691 |
+| ss_cold, 400 MHz, 0 | 1.0219 | 63.7 | not locked | 16.47 | 0.0 | 344.1 | 643 |
+| ss_cold, 400 MHz, +1 | 1.0089 | 25.3 | not locked | 7.31 | 0.0 | 90.9 | 690 |
+| ss_cold, 200 MHz, -1 | 0.9980 | 13.1 | not locked | 0.79 | 0.0 | 81.3 | 1000 |
+| ss_cold, 200 MHz, 0 | 0.9979 | 15.3 | not locked | 1.11 | 2.4 | 158.4 | 935 |
+| ss_cold, 200 MHz, +1 | 0.9979 | 12.7 | not locked | 0.78 | 0.9 | 86.0 | 743 |
+| ss_cold, 200 MHz, stuck latch | 0.9982 | 9.1 | 153.7 | 0.14 | 2.1 | 37.3 | 508 |
+| ss_cold, 150 MHz, 0 | 0.9985 | 9.8 | 231.3 | 0.20 | 0.1 | 92.5 | 560 |
+| ff_hot, 400 MHz, -1 | 0.9929 | 17.6 | not locked | 2.93 | 15.8 | 48.2 | 666 |
+| ff_hot, 400 MHz, 0 | 0.9906 | 23.5 | not locked | 2.35 | 36.9 | 114.8 | 499 |
+| ff_hot, 400 MHz, +1 | 0.9880 | 33.8 | not locked | 6.62 | 19.1 | 44.5 | 507 |
+| ff_hot, 200 MHz, -1 | 0.9995 | 3.2 | 218.3 | 2.93 | 0.5 | 48.6 | 799 |
+| ff_hot, 200 MHz, 0 | 0.9989 | 5.6 | 208.3 | 2.59 | 4.0 | 48.0 | 745 |
+| ff_hot, 200 MHz, +1 | 1.0018 | 26.7 | 298.3 | 7.32 | 0.0 | 48.4 | 768 |
+| ff_hot, 200 MHz, stuck latch | 0.9986 | 7.0 | 183.3 | 1.59 | 0.9 | 31.8 | 560 |
+| ff_hot, 150 MHz, 0 | 0.9988 | 7.7 | 251.0 | 1.19 | 3.0 | 42.2 | 668 |
+| Limit | 0.98 to 1.02 | 10 | 400 | 2 | 10 (project) | 80 (project) | |
 
-The loop locks at tt at 400 MHz from every start and at 200 MHz from reset. From both rails
-at 200 MHz at tt it is still converging at the end of the run, from the slow rail at ss_cold
-it stays far from lock at 400 MHz (D/T 1.83) and settles on two periods at 200 MHz (a
-harmonic lock), and at ff_hot the lock point lies on
-the flat end of the transconductor, as the tuning table below shows.
+The stuck-latch starts lock at all three corners (project row latch_recovery, met). In run
+CI-3 the gap began at period 35, before the loop had locked from reset (it locks at about
+period 45), so its 29.5 ps measured the unfinished lock and not the gap; with the gap moved
+to period 55 (run GAP-2, signoff sim on the bench of the final commit), the error is -30 ps
+on the first period after the restart, because vbn rises by 3.7 mV and vbp falls by 4.4 mV
+while the line is idle (read from a repeat of the CI-3 gap run with the bias nodes saved,
+run GAP-1), and is back within
+7.5 ps over the last ten periods (project row reference_gap, 10 ps). From reset at ff_hot
+and 400 MHz (run LOCK-1, which ended in the same state as CI-3) the control runs to -0.746 V,
+at the end of the integrator's swing, and comes back to -0.715 V within six periods, so the
+integrator does not wind up, but the line there cannot reach T. The slow-rail start at tt and 400 MHz locked at 117 ns with ngspice's default solver
+(run LOCK-1) and overshot to 0.975 T with KLU in run CI-3; the two runs part within the
+first three periods.
+
+The ss_cold start from reset at 200 MHz ended at D/T 0.99793 and 15.3 ps with the maximum
+step at T/125 and at 0.99782 and 15.3 ps at T/100 (run STEP-1, signoff sim), the same state.
 
 Phase-step DNL at 400 MHz after mismatch (DNL bench, ten fixed-seed samples at tt, control
-found by a secant search for D = T): 0.119 to 0.388 LSB over 10 samples, against a limit of 0.5 LSB.
+found by a secant search for D = T): 0.090 to 0.232 LSB, against a limit of 0.5 LSB.
 
-Integrator stability (stability bench, double injection):
+Integrator stability (stability bench, double injection; the detector now takes vbn from the
+real starve bias and bias generator in the 400 MHz band):
 
 | Corner | phase_margin_deg | cm_phase_margin_deg | pd_cm_phase_margin_deg (project) |
 |---|---|---|---|
-| tt | 75.9 | 57.6 | 78.0 |
-| ss_cold | 78.1 | 70.2 | 86.4 |
-| ff_hot | 75.4 | 53.5 | 71.4 |
+| tt | 79.3 | 77.7 | 103.1 |
+| ss_cold | 76.8 | 76.3 | 98.6 |
+| ff_hot | 82.3 | 77.4 | 105.4 |
 | Limit | 60 | 45 | 45 |
 
-Crossed corners (stability bench, run X-1 on a clean clone of commit bf2b383, outside CI,
-through benches/crossed_corners.toml). The lock, pulse and tuning benches have not been run
-at these corners yet.
+Crossed corners (issue 5; runs X-2 on the circuit of commit 420cca2, which a7ec118 does not
+change, outside CI, through benches/crossed_corners.toml, one run of each bench at each
+crossing: stability, tuning in the 400 MHz band, lock at 400 MHz from reset, and pulse at
+400 MHz):
 
-| Corner | Process, supply, temperature, passives | phase_margin_deg | cm_phase_margin_deg | pd_cm_phase_margin_deg |
-|---|---|---|---|---|
-| ss_cold_hv | ss, 1.32 V, -20 C, wcs | 74.5 | 54.7 | 80.9 |
-| ss_hot_lv | ss, 1.08 V, 85 C, wcs | 79.8 | 74.2 | 86.7 |
-| ff_hot_lv | ff, 1.08 V, 85 C, bcs | 78.0 | 61.7 | 74.6 |
-| ss_cold_bcs | ss, 1.08 V, -20 C, bcs | 78.2 | 64.5 | 82.0 |
-| ff_hot_wcs | ff, 1.32 V, 85 C, wcs | 75.3 | 58.1 | 77.5 |
+| Corner | Process, supply, temperature, passives | phase_margin_deg | cm_phase_margin_deg | pd_cm_phase_margin_deg | D/T of the 400 MHz band, slowest to fastest | Lock from reset: delay_periods, error_ps | Pulse: edge_error_lsb |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | ss, 1.32 V, -20 C, wcs | 76.8 | 85.3 | 102.6 | 2.728 to 0.667 | 0.9983, 16.9 | 0.336 |
+| ss_hot_lv | ss, 1.08 V, 85 C, wcs | 81.9 | 82.3 | 141.6 | 1.445 to 1.038 | 1.0514, 136.5 | 16 (one pulse missing) |
+| ff_hot_lv | ff, 1.08 V, 85 C, bcs | 83.7 | 74.1 | 121.6 | 1.033 to 0.750 | 1.0006, 17.8 | 0.254 |
+| ss_cold_bcs | ss, 1.08 V, -20 C, bcs | 77.5 | 72.3 | 98.3 | 2.221 to 0.964 | 1.0140, 42.3 | 0.279 |
+| ff_hot_wcs | ff, 1.32 V, 85 C, wcs | 82.0 | 83.0 | 106.2 | 1.112 to 0.587 | 0.9980, 16.2 | 0.311 |
 
-Step accuracy (run ACC-1, two samples at tt, 20 ns at the control found for D = T): with the
-maximum step of T/125 (20 ps), the first step of the chain (from tap 31 of the previous edge
-to tap 0) differed from a 1 ps run at the same control by 4.7 and 5.1 ps in the two samples,
-and the other 31 steps by up to about 0.6 ps. The first step absorbs the error that the coarse
-step builds up along the whole line, because the chain closes on the reference period. The
-loop and the DNL search both lock on the simulated waveforms, so that error shows as a control
-offset rather than as a step error, and `make accuracy` therefore searches the control again
-at a 2 ps step and compares the steps there. That run has not been completed yet (a first
-version with a 1 ps step stopped at its 25-minute limit), so the accuracy stays on the
-open-items list.
+What failed: at ss_hot_lv the 400 MHz band cannot reach T at all (its fastest line is 1.038 T),
+so the loop does not lock and the pulse bench loses a pulse; at the other crossings the loop
+ends near T with 16 to 42 ps of error, as at ss_cold and ff_hot, and ff_hot_lv overshoots by
+77.5%. The stability rows hold at every crossing. Both findings stand on the open-items list.
+The slow corner at 1.32 V is as fast as tt, which points at the cell's stack headroom at
+1.08 V (doc/design_failures.rst).
 
-Line tuning (tuning bench, 400 MHz band, D/T against the held control differential, run
-TUNE-0 on the line of commit 070ed7b, outside CI). The bench steps the control through eleven
-values with the reference at a third of the band frequency, so that D is read without
-aliasing. The figures are approximate, because in that version of the bench the bias had not
-fully settled at the steepest points (up to 0.26 ns between the two edges read at one value).
+Step accuracy: run ACC-1 (first build) found the first step of the chain 4.7 to 5.1 ps off a
+1 ps run at the same control. Run ACC-2 (`make accuracy`, signoff sim on the circuit of commit
+420cca2, tt, without mismatch) searched the control again at a 2 ps maximum step: the control
+moved by 2.0 mV, the worst of the 32 steps differed by 0.51 ps (0.0066 LSB) from the T/125
+run, and the DNL by 0.0018 LSB. The T/125 step therefore holds the DNL figure to well within
+0.05 LSB. (That run's printed reference step read 76.3 ps, because a loop variable reused the
+step's name after the fine runs; the decks show the 2 ps step, and the print is fixed.)
 
-| Control (V) | -0.48 | -0.24 | 0 | +0.24 | +0.48 | D/T slow to fast | Control at D = T | KDL there (ns/V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.314 | 1.019 | 0.763 | 0.683 | 0.661 | 1.316 to 0.659 | -0.227 V | 4.0 |
-| ss_cold | 1.809 | 1.375 (at -0.19) | 1.106 | 0.991 (at +0.29) | 0.964 | 1.809 to 0.964 | +0.219 V | 0.73 |
-| ff_hot | 1.001 | 0.817 (at -0.29) | 0.584 | 0.518 (at +0.29) | 0.502 | 1.001 to 0.502 | -0.570 V | 0.21 |
+Line tuning (tuning bench, D/T against the held control differential through the real
+transconductor, starve bias and bias generator, runs TUNE-1 on the circuit of commit 420cca2,
+outside CI, `make tuning`). The bench holds each of nine controls across the swing for three
+reference periods at a third of the band frequency and reads the third edge, so that D is read
+without aliasing. "Position" is the control at D = T as a fraction of the half swing (vdd/2 -
+0.3 V), negative toward the slow rail; the loop-gain figure is KDL times the vbn diode current
+at D = T, which the detector's current follows.
 
-At a fixed control the line is 1.90 times slower at ss_cold than at ff_hot, the delay per
-control volt at lock differs by a factor of 19 between those corners, and the lock point at
-ff_hot lies at 79% of the slow half of the swing, on the flat end of the transconductor.
+| Corner, band | D/T slowest to fastest | Control at D = T | Position | KDL there (ns/V) | Diode current (uA) | KDL x current (fC/V) |
+|---|---|---|---|---|---|---|
+| tt, 400 MHz | 1.463 to 0.709 | -0.344 V | -0.57 | 2.83 | 98.8 | 280 |
+| ss_cold, 400 MHz | 2.170 to 0.969 | +0.258 V | +0.54 | 0.49 | 196.7 | 97 |
+| ff_hot, 400 MHz | 1.134 to 0.583 | -0.602 V | -0.84 | 2.72 | 83.3 | 226 |
+| tt, 200 MHz | 1.401 to 0.639 | -0.198 V | -0.33 | 4.72 | 38.5 | 182 |
+| ss_cold, 200 MHz | 1.867 to 0.822 | +0.090 V | +0.19 | 4.26 | 42.7 | 182 |
+| ff_hot, 200 MHz | 1.119 to 0.532 | -0.509 V | -0.71 | 3.23 | 37.4 | 121 |
+
+The band plan's targets (fastest at most 0.85 T and slowest at least 1.15 T, D = T in the
+middle 80% of the swing, KDL x current within a factor of 2.5) hold in the 200 MHz band
+except that ff_hot's slowest is 1.119 T. In the 400 MHz band ss_cold's fastest is 0.969 T
+and ff_hot's lock point lies at 84% of the slow half, with ff_hot's slowest 1.134 T, so the
+400 MHz lock rows stay open at those corners (doc/design_failures.rst gives the cause and the
+three attempts). In the loop, where the integrator's output common mode sits 88 mV above
+vdd/2 at ff_hot, the line runs about 9% faster than in this bench at the same differential
+control.
+
+A third attempt at the 400 MHz band (run TUNE-2: 50% more transconductor tail current and a
+third less degeneration, not in the product) moved ss_cold's fastest only from 0.969 to 0.929 T
+and ff_hot's slowest from 1.134 to 1.072 T, the wrong way.
 
 Drawn delay line (signoff/delay_line.toml, extracted with capacitance only):
 
 The array is drawn by scripts/draw_delay_line.py from the kit's PCells in two rows of 24
 columns, folded between cells 15 and 16 so that S and E sit side by side, with dummy cells at
-the row ends and the fold. Run CI-2 (clean clone of commit bf2b383) gave SIGNOFF PASS: zero DRC
-errors, an LVS match, an area of 17,249 um2 (387.4 by 44.5 um) and 1,881 fF of extracted
-wiring. The one row of that configuration is the worst of the 31 steps from tap 0 to tap 31
-against their mean, on the extracted line with fixed starve currents (70 and 30 uA into
-starve_bias) and a 400 MHz line input.
+the row ends and the fold. Run CI-3 gave SIGNOFF PASS: zero DRC errors, an LVS match and an
+area of 19,719 um2 (463.8 by 42.5 um) for the resized cell. The one row of that configuration
+is the worst of the 31 steps from tap 0 to tap 31 against their mean, on the extracted line
+with fixed starve currents (70 and 30 uA into starve_bias) and a 400 MHz line input.
 
 | Corner | step_spread_lsb | Mean step | Limit |
 |---|---|---|---|
-| tt | 0.075 | 124.9 ps | 0.1 LSB |
-| ss_cold | 0.072 | 170.5 ps | 0.1 LSB |
-| ff_hot | 0.078 | 98.7 ps | 0.1 LSB |
+| tt | 0.078 | 95.3 ps | 0.1 LSB |
+| ss_cold | 0.073 | 133.6 ps | 0.1 LSB |
+| ff_hot | 0.093 | 76.5 ps | 0.1 LSB |
 
-Each cell output carries about 15.5 fF of extracted wiring against the 1 fF that the
-schematic estimates, so at a fixed current the extracted line is about 1.7 times slower than
-the schematic one. The loop's rows are therefore still judged on the schematic line, and this
-stands on the open-items list. A compact redraw that drew its own transistors reached 5.7 fF
-an output (commit e6e9dc3) but needs a resized cell that is not in the product yet.
+The loop's rows are still judged on the schematic line with estimated wire loads, because
+the lock rows are not all met or at three recorded attempts yet; the extracted wiring of this
+drawing against the estimate has not been measured, and this stands on the open-items list.
 
 ## Commands
 
@@ -246,30 +293,32 @@ rising edge of the end tap, through identical paths, so tap duty places no edge.
 
 ## CPU time
 
-CPU seconds of each bench run, single-threaded ngspice (ngspice's analysis time, printed by
-each deck). The figures of run CI-2 are high, because during its first half-hour three to six
-other simulations shared the eight cores, so they bound the cost rather than measure it; the
-figures of run CI-1 (commit 13bea94, an unloaded machine) are given beside them. No run
-reached 25 CPU minutes (1,500 s).
+Time of each bench run, single-threaded ngspice (ngspice's own analysis time, printed by each
+deck). During run CI-3 up to twelve other simulations shared the eight cores, so the figures
+bound the cost rather than measure it; the whole of CI-3 used 336.7 CPU minutes (`time` of
+`.ci/run`) in 60.7 minutes of wall time. All sign-off simulations use KLU, which took 20% less
+time than ngspice's default solver on a 16-period lock run at tt and gave the same edges to
+0.1 ps. No run reached 25 minutes (1,500 s).
 
-| Bench | Runs in CI | CPU per run, CI-2 | CPU per run, CI-1 |
+| Bench | Runs in CI | Time per run, CI-3 | Time per run, CI-2 (first build) |
 |---|---|---|---|
-| lock, 60 periods | 21 (3 corners, 2 references, 3 starts, and 150 MHz from reset) | 579 to 1,364 s | 317 to 468 s |
-| pulse, 52 periods at 400 MHz | 3 (one per corner) | 1,020 to 1,186 s | 622 to 724 s |
-| pulse, 52 periods at 200 MHz | 1 (tt) | 1,349 s | 864 s |
-| dnl, secant search (6-period runs) and final run (8 periods) at 400 MHz | 10 samples at tt | 57 to 77 s a search run and 74 to 100 s for the final run, 5 to 6 search runs a sample | 240 to 326 s for the whole search |
-| stability, AC | 3 (one per corner) and 3 more for the planted fault | about 7 s | about 7 s |
-| delay_line steps on the extracted line, signoff/delay_line.toml | 3 (one per corner) | 108 to 112 s | not run |
-| delay_line DRC, LVS and extraction | once, and LVS again for the planted fault | 21, 10 and 10 s of wall time | not run |
-| tuning bench, 11 control values (run TUNE-0) | not in CI | not recorded | not run |
-| step accuracy (make accuracy) | not in CI | did not complete | about 16 minutes per sample (run ACC-1) |
+| lock, 60 periods (80 with a gap) | 25 (3 corners, 2 references, 3 starts; 150 MHz from reset; the stuck-latch start at 200 MHz; the gap run at tt) | 407 to 1,034 s, 18,350 s in all | 579 to 1,364 s |
+| pulse, 52 periods at 400 MHz | 3 (one per corner) | 692 to 810 s | 1,020 to 1,186 s |
+| pulse, 52 periods at 200 MHz | 1 (tt) | 934 s | 1,349 s |
+| dnl, secant search (6-period runs, about four a sample) and final run (8 periods) at 400 MHz | 10 samples at tt | 217 to 344 s for the whole search of a sample | 57 to 77 s a search run |
+| stability, AC | 3 (one per corner) and 3 more for the planted fault | under 10 s | about 7 s |
+| delay_line steps on the extracted line, signoff/delay_line.toml | 3 (one per corner) | 187 to 205 s | 108 to 112 s |
+| delay_line DRC, LVS and extraction | once, and LVS again for the planted fault | 31, 18 and 18 s of wall time | 21, 10 and 10 s |
+| tuning bench, 9 control values (make tuning) | not in CI | 440 to 618 s a band and corner (runs TUNE-1) | not recorded |
+| step accuracy (make accuracy) | not in CI | 2,025 s of CPU for one sample (run ACC-2) | did not complete |
 | measurement tests and the 512-code pulse_map bench | every CI run | under 2 s together | under 2 s |
 
-Run CI-2 took about 67 minutes of wall time on 8 cores and ended with exit 0 (SIGNOFF PASS for
-the drawn line, SIGNOFF OPEN for the whole circuit), of which
-the first half-hour was shared with other simulations; with the larger pulse and lock runs it
-is well above the 30-minute aim and about 300 CPU minutes, so the lock and pulse benches'
-cost is the next thing to trim.
+At about 337 CPU minutes, CI is well above the aim of about 200 and would not finish within
+120 minutes on two cores. The 25 lock runs are three quarters of it, and every one of them is
+a row of the specification or a project row; the next trims are the pulse bench's 37 periods
+of lock before its codes and the lock runs' maximum step (T/100 took 12% less time than T/125
+on a 16-period run, with the last edges 5.5 ps apart), each to be checked against the rows it
+feeds before it goes in.
 
 ## Open items
 
