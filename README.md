@@ -14,9 +14,9 @@ Modulator IC in 28 nm FDSOI CMOS" (Grözing et al., IEEE NORCAS 2018), sections 
 That design tuned its line with the NMOS back gate. SG13G2 is bulk CMOS, so the back gate is
 gone: fine tuning is a second starve current from a transconductor, and a 2-bit range pin sets
 a fixed band current. The tuning range of a band is therefore set by how far the fine current
-can move the starve current (here it adds up to three times the band current), not by a
-back-gate voltage span, and the line's delay per control volt grows steeply toward the slow
-end of each band.
+can move the starve current (by bias_gen's mirror ratios, the 400 MHz band's 132 uA
+transconductor tail is about 26 times its 5 uA band current), not by a back-gate voltage span,
+and the line's delay per control volt grows steeply toward the slow end of each band.
 
 ## Block diagram
 
@@ -33,15 +33,15 @@ iref ─► bias_gen ─► band current ─► starve_bias ◄─ fine current 
 
 ## Results
 
-Unless a paragraph names another run, every figure below comes from run CI-3: `.ci/run` on a
-clean clone of commit a7ec118 (2026-12-20), which runs `make test` and so `signoff run` on
+Unless a paragraph names another run, every figure below comes from run CI-4: `.ci/run` on a
+clean clone of commit 7a85f5f (2026-12-20), which runs `make test` and so `signoff run` on
 both configurations, and ended with exit 0 (SIGNOFF PASS for the drawn line, SIGNOFF OPEN for
-the whole circuit). Every figure is from the schematic with estimated wire loads, except the
-drawn line's own row, which is judged on its extraction. The circuit is the resized cell with
-the translinear transconductor and per-band bias plan, the two-inverter latch reset from cell
-4, the guard taps 11, 16 and 25, and detector and guard currents copied from vbn. The commits
-after a7ec118 move the reference gap in the lock bench to after lock (period 55) and change
-only documents, the open-items list and a print of the accuracy bench.
+the whole circuit). Run CI-3 (commit a7ec118, the same circuit with the reference gap of the
+lock bench at period 35) gave the same figures except for the gap run. Every figure is from
+the schematic with estimated wire loads, except the drawn line's own row, which is judged on
+its extraction. The circuit is the resized cell with the translinear transconductor and
+per-band bias plan, the two-inverter latch reset from cell 4, the guard taps 11, 16 and 25,
+and detector and guard currents copied from vbn.
 
 Which bands lock at every corner: the 200 MHz band ends within 0.998 to 1.002 T from every
 start at all three corners, with the error inside 10 ps at tt and from reset and the fast rail
@@ -66,51 +66,50 @@ Lock (lock bench, ref at 45% duty, 60 periods; start -1 is the fast control rail
 enable reset after a supply ramp, +1 the slow rail, "stuck latch" the start with the duty
 latch set and every tap high, design review case A3; the gap run stops the reference for ten
 periods). "Not locked" means that the error never stayed within 10 ps before the run ended,
-so the bench prints no lock time. The analysis time is ngspice's own, on a machine that ran
-other simulations at the same time.
+so the bench prints no lock time. The analysis time is ngspice's own; no other simulation
+shared the machine's eight cores with run CI-4.
 
 | Corner, reference, start | delay_periods | error_ps | lock_time_ns | ripple_mv | overshoot_pct | sum_cm_excursion_mv | Analysis time (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 400 MHz, -1 | 0.9975 | 6.2 | 111.9 | 0.45 | 13.0 | 29.0 | 914 |
-| tt, 400 MHz, 0 | 0.9971 | 7.3 | 99.4 | 0.45 | 20.9 | 346.0 | 907 |
-| tt, 400 MHz, +1 | 0.9968 | 40.0 | 146.9 | 8.03 | 21.3 | 35.8 | 914 |
-| tt, 400 MHz, 0, gap 10 | 1.0033 | 29.5 | 136.9 | 10.99 | 20.9 | 346.0 | 407 |
-| tt, 200 MHz, -1 | 0.9991 | 4.7 | 193.4 | 0.29 | 0.9 | 39.4 | 1034 |
-| tt, 200 MHz, 0 | 0.9990 | 5.3 | 138.4 | 0.17 | 15.1 | 75.8 | 986 |
-| tt, 200 MHz, +1 | 0.9990 | 5.4 | 198.4 | 0.15 | 0.3 | 33.7 | 1028 |
-| tt, 200 MHz, stuck latch | 0.9989 | 5.3 | 133.4 | 0.16 | 5.0 | 14.5 | 599 |
-| tt, 150 MHz, 0 | 0.9992 | 5.1 | 164.4 | 0.15 | 28.8 | 65.3 | 578 |
-| ss_cold, 400 MHz, -1 | 0.9780 | 61.1 | not locked | 14.24 | 0.0 | 91.5 | 691 |
-| ss_cold, 400 MHz, 0 | 1.0219 | 63.7 | not locked | 16.47 | 0.0 | 344.1 | 643 |
-| ss_cold, 400 MHz, +1 | 1.0089 | 25.3 | not locked | 7.31 | 0.0 | 90.9 | 690 |
-| ss_cold, 200 MHz, -1 | 0.9980 | 13.1 | not locked | 0.79 | 0.0 | 81.3 | 1000 |
-| ss_cold, 200 MHz, 0 | 0.9979 | 15.3 | not locked | 1.11 | 2.4 | 158.4 | 935 |
-| ss_cold, 200 MHz, +1 | 0.9979 | 12.7 | not locked | 0.78 | 0.9 | 86.0 | 743 |
-| ss_cold, 200 MHz, stuck latch | 0.9982 | 9.1 | 153.7 | 0.14 | 2.1 | 37.3 | 508 |
-| ss_cold, 150 MHz, 0 | 0.9985 | 9.8 | 231.3 | 0.20 | 0.1 | 92.5 | 560 |
-| ff_hot, 400 MHz, -1 | 0.9929 | 17.6 | not locked | 2.93 | 15.8 | 48.2 | 666 |
-| ff_hot, 400 MHz, 0 | 0.9906 | 23.5 | not locked | 2.35 | 36.9 | 114.8 | 499 |
-| ff_hot, 400 MHz, +1 | 0.9880 | 33.8 | not locked | 6.62 | 19.1 | 44.5 | 507 |
-| ff_hot, 200 MHz, -1 | 0.9995 | 3.2 | 218.3 | 2.93 | 0.5 | 48.6 | 799 |
-| ff_hot, 200 MHz, 0 | 0.9989 | 5.6 | 208.3 | 2.59 | 4.0 | 48.0 | 745 |
-| ff_hot, 200 MHz, +1 | 1.0018 | 26.7 | 298.3 | 7.32 | 0.0 | 48.4 | 768 |
-| ff_hot, 200 MHz, stuck latch | 0.9986 | 7.0 | 183.3 | 1.59 | 0.9 | 31.8 | 560 |
-| ff_hot, 150 MHz, 0 | 0.9988 | 7.7 | 251.0 | 1.19 | 3.0 | 42.2 | 668 |
+| tt, 400 MHz, -1 | 0.9975 | 6.2 | 111.9 | 0.45 | 13.0 | 29.0 | 422 |
+| tt, 400 MHz, 0 | 0.9971 | 7.3 | 99.4 | 0.45 | 20.9 | 346.0 | 397 |
+| tt, 400 MHz, +1 | 0.9968 | 40.0 | 146.9 | 8.03 | 21.3 | 35.8 | 417 |
+| tt, 400 MHz, 0, gap 10 | 0.9990 | 7.5 | 164.4 | 0.93 | 20.9 | 346.0 | 523 |
+| tt, 200 MHz, -1 | 0.9991 | 4.7 | 193.4 | 0.29 | 0.9 | 39.4 | 500 |
+| tt, 200 MHz, 0 | 0.9990 | 5.3 | 138.4 | 0.17 | 15.1 | 75.8 | 470 |
+| tt, 200 MHz, +1 | 0.9990 | 5.4 | 198.4 | 0.15 | 0.3 | 33.7 | 489 |
+| tt, 200 MHz, stuck latch | 0.9989 | 5.3 | 133.4 | 0.16 | 5.0 | 14.5 | 559 |
+| tt, 150 MHz, 0 | 0.9992 | 5.1 | 164.4 | 0.15 | 28.8 | 65.3 | 579 |
+| ss_cold, 400 MHz, -1 | 0.9780 | 61.1 | not locked | 14.24 | 0.0 | 91.5 | 504 |
+| ss_cold, 400 MHz, 0 | 1.0219 | 63.7 | not locked | 16.47 | 0.0 | 344.1 | 475 |
+| ss_cold, 400 MHz, +1 | 1.0089 | 25.3 | not locked | 7.31 | 0.0 | 90.9 | 509 |
+| ss_cold, 200 MHz, -1 | 0.9980 | 13.1 | not locked | 0.79 | 0.0 | 81.3 | 458 |
+| ss_cold, 200 MHz, 0 | 0.9979 | 15.3 | not locked | 1.11 | 2.4 | 158.4 | 422 |
+| ss_cold, 200 MHz, +1 | 0.9979 | 12.7 | not locked | 0.78 | 0.9 | 86.0 | 578 |
+| ss_cold, 200 MHz, stuck latch | 0.9982 | 9.1 | 153.7 | 0.14 | 2.1 | 37.3 | 474 |
+| ss_cold, 150 MHz, 0 | 0.9985 | 9.8 | 231.3 | 0.20 | 0.1 | 92.5 | 539 |
+| ff_hot, 400 MHz, -1 | 0.9929 | 17.6 | not locked | 2.93 | 15.8 | 48.2 | 566 |
+| ff_hot, 400 MHz, 0 | 0.9906 | 23.5 | not locked | 2.35 | 36.9 | 114.8 | 567 |
+| ff_hot, 400 MHz, +1 | 0.9880 | 33.8 | not locked | 6.62 | 19.1 | 44.5 | 591 |
+| ff_hot, 200 MHz, -1 | 0.9995 | 3.2 | 218.3 | 2.93 | 0.5 | 48.6 | 641 |
+| ff_hot, 200 MHz, 0 | 0.9989 | 5.6 | 208.3 | 2.59 | 4.0 | 48.0 | 625 |
+| ff_hot, 200 MHz, +1 | 1.0018 | 26.7 | 298.3 | 7.32 | 0.0 | 48.4 | 643 |
+| ff_hot, 200 MHz, stuck latch | 0.9986 | 7.0 | 183.3 | 1.59 | 0.9 | 31.8 | 523 |
+| ff_hot, 150 MHz, 0 | 0.9988 | 7.7 | 251.0 | 1.19 | 3.0 | 42.2 | 632 |
 | Limit | 0.98 to 1.02 | 10 | 400 | 2 | 10 (project) | 80 (project) | |
 
-The stuck-latch starts lock at all three corners (project row latch_recovery, met). In run
-CI-3 the gap began at period 35, before the loop had locked from reset (it locks at about
-period 45), so its 29.5 ps measured the unfinished lock and not the gap; with the gap moved
-to period 55 (run GAP-2, signoff sim on the bench of the final commit), the error is -30 ps
-on the first period after the restart, because vbn rises by 3.7 mV and vbp falls by 4.4 mV
-while the line is idle (read from a repeat of the CI-3 gap run with the bias nodes saved,
-run GAP-1), and is back within
-7.5 ps over the last ten periods (project row reference_gap, 10 ps). From reset at ff_hot
-and 400 MHz (run LOCK-1, which ended in the same state as CI-3) the control runs to -0.746 V,
-at the end of the integrator's swing, and comes back to -0.715 V within six periods, so the
-integrator does not wind up, but the line there cannot reach T. The slow-rail start at tt and 400 MHz locked at 117 ns with ngspice's default solver
-(run LOCK-1) and overshot to 0.975 T with KLU in run CI-3; the two runs part within the
-first three periods.
+The stuck-latch starts lock at all three corners (project row latch_recovery, met). The gap
+run stops the reference at period 55, ten periods after the loop locks from reset: the error
+is -30 ps on the first period after the restart (lock_figures' restart line in CI-4), because vbn rises by 3.7 mV and vbp falls by
+4.4 mV while the line is idle (read from a repeat of an earlier gap run with the bias nodes
+saved, run GAP-1), and stays within 7.5 ps over the last ten periods (project row
+reference_gap, met). In run CI-3 the gap began at period 35, before lock, and that run read
+29.5 ps on the unfinished lock. From reset at ff_hot and 400 MHz (run LOCK-1, which ended in
+the same state as CI-4) the control runs to -0.746 V, at the end of the integrator's swing,
+and comes back to -0.715 V within six periods, so the integrator does not wind up, but the
+line there cannot reach T. The slow-rail start at tt and 400 MHz locked at 117 ns with
+ngspice's default solver (run LOCK-1) and overshot to 0.975 T with KLU in runs CI-3 and CI-4;
+the two solvers' runs part within the first three periods.
 
 The ss_cold start from reset at 200 MHz ended at D/T 0.99793 and 15.3 ps with the maximum
 step at T/125 and at 0.99782 and 15.3 ps at T/100 (run STEP-1, signoff sim), the same state.
@@ -190,7 +189,7 @@ Drawn delay line (signoff/delay_line.toml, extracted with capacitance only):
 
 The array is drawn by scripts/draw_delay_line.py from the kit's PCells in two rows of 24
 columns, folded between cells 15 and 16 so that S and E sit side by side, with dummy cells at
-the row ends and the fold. Run CI-3 gave SIGNOFF PASS: zero DRC errors, an LVS match and an
+the row ends and the fold. Run CI-4 gave SIGNOFF PASS: zero DRC errors, an LVS match and an
 area of 19,719 um2 (463.8 by 42.5 um) for the resized cell. The one row of that configuration
 is the worst of the 31 steps from tap 0 to tap 31 against their mean, on the extracted line
 with fixed starve currents (70 and 30 uA into starve_bias) and a 400 MHz line input.
@@ -294,31 +293,30 @@ rising edge of the end tap, through identical paths, so tap duty places no edge.
 ## CPU time
 
 Time of each bench run, single-threaded ngspice (ngspice's own analysis time, printed by each
-deck). During run CI-3 up to twelve other simulations shared the eight cores, so the figures
-bound the cost rather than measure it; the whole of CI-3 used 336.7 CPU minutes (`time` of
-`.ci/run`) in 60.7 minutes of wall time. All sign-off simulations use KLU, which took 20% less
-time than ngspice's default solver on a 16-period lock run at tt and gave the same edges to
-0.1 ps. No run reached 25 minutes (1,500 s).
+deck), from run CI-4, which had the machine's eight cores to itself; the whole of CI-4 used
+344.1 CPU minutes (`time` of `.ci/run`) in 48.4 minutes of wall time. All sign-off
+simulations use KLU, which took 20% less time than ngspice's default solver on a 16-period
+lock run at tt and gave the same edges to 0.1 ps. No run reached 25 minutes (1,500 s).
 
-| Bench | Runs in CI | Time per run, CI-3 | Time per run, CI-2 (first build) |
+| Bench | Runs in CI | Time per run, CI-4 | Time per run, CI-2 (first build, shared machine) |
 |---|---|---|---|
-| lock, 60 periods (80 with a gap) | 25 (3 corners, 2 references, 3 starts; 150 MHz from reset; the stuck-latch start at 200 MHz; the gap run at tt) | 407 to 1,034 s, 18,350 s in all | 579 to 1,364 s |
-| pulse, 52 periods at 400 MHz | 3 (one per corner) | 692 to 810 s | 1,020 to 1,186 s |
-| pulse, 52 periods at 200 MHz | 1 (tt) | 934 s | 1,349 s |
-| dnl, secant search (6-period runs, about four a sample) and final run (8 periods) at 400 MHz | 10 samples at tt | 217 to 344 s for the whole search of a sample | 57 to 77 s a search run |
+| lock, 60 periods (80 with the gap) | 25 (3 corners, 2 references, 3 starts; 150 MHz from reset; the stuck-latch start at 200 MHz; the gap run at tt) | 397 to 643 s, 13,104 s in all | 579 to 1,364 s |
+| pulse, 52 periods at 400 MHz | 3 (one per corner) | 703 to 825 s | 1,020 to 1,186 s |
+| pulse, 52 periods at 200 MHz | 1 (tt) | 907 s | 1,349 s |
+| dnl, secant search (6-period runs, about four a sample) and final run (8 periods) at 400 MHz | 10 samples at tt | 242 to 416 s for the whole search of a sample, 3,576 s in all | 57 to 77 s a search run |
 | stability, AC | 3 (one per corner) and 3 more for the planted fault | under 10 s | about 7 s |
-| delay_line steps on the extracted line, signoff/delay_line.toml | 3 (one per corner) | 187 to 205 s | 108 to 112 s |
-| delay_line DRC, LVS and extraction | once, and LVS again for the planted fault | 31, 18 and 18 s of wall time | 21, 10 and 10 s |
-| tuning bench, 9 control values (make tuning) | not in CI | 440 to 618 s a band and corner (runs TUNE-1) | not recorded |
-| step accuracy (make accuracy) | not in CI | 2,025 s of CPU for one sample (run ACC-2) | did not complete |
+| delay_line steps on the extracted line, signoff/delay_line.toml | 3 (one per corner) | 83 to 91 s | 108 to 112 s |
+| delay_line DRC, LVS and extraction | once, and LVS again for the planted fault | 12, 7 and 7 s of wall time | 21, 10 and 10 s |
+| tuning bench, 9 control values (make tuning) | not in CI | 440 to 618 s a band and corner on a shared machine (runs TUNE-1) | not recorded |
+| step accuracy (make accuracy) | not in CI | 2,025 s of CPU for one sample on a shared machine (run ACC-2) | did not complete |
 | measurement tests and the 512-code pulse_map bench | every CI run | under 2 s together | under 2 s |
 
-At about 337 CPU minutes, CI is well above the aim of about 200 and would not finish within
-120 minutes on two cores. The 25 lock runs are three quarters of it, and every one of them is
-a row of the specification or a project row; the next trims are the pulse bench's 37 periods
-of lock before its codes and the lock runs' maximum step (T/100 took 12% less time than T/125
-on a 16-period run, with the last edges 5.5 ps apart), each to be checked against the rows it
-feeds before it goes in.
+At about 344 CPU minutes, CI is well above the aim of about 200 and would not finish within
+120 minutes on two cores. The 25 lock runs are about two thirds of it, and every one of them
+is a row of the specification or a project row; the next trims are the pulse bench's 37
+periods of lock before its codes, the DNL search's runs, and the lock runs' maximum step
+(T/100 took 12% less time than T/125 on a 16-period run, with the last edges 5.5 ps apart),
+each to be checked against the rows it feeds before it goes in.
 
 ## Open items
 
