@@ -62,9 +62,9 @@ xmwn1 win_n pre_p wn1 vss sg13_lv_nmos w=1.5u l=0.13u   $ three in series, sized
 xmwn2 wn1 post_n wn2 vss sg13_lv_nmos w=1.5u l=0.13u    $ three in series, sized up by half
 xmwn3 wn2 window vss vss sg13_lv_nmos w=1.5u l=0.13u    $ three in series, sized up by half
 xmwip win win_n vdd vdd sg13_lv_pmos w=1u l=0.13u       $ about 5 fF of switch gates
-xmwin win win_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmwin win win_n vss vss sg13_lv_nmos w=0.5u l=0.13u       $ half the PMOS, as in every inverter here
 xmwbp win_b win vdd vdd sg13_lv_pmos w=1u l=0.13u       $ about 5 fF of switch gates
-xmwbn win_b win vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmwbn win_b win vss vss sg13_lv_nmos w=0.5u l=0.13u       $ half the PMOS
 xmdpr vss pre_n vss vss sg13_lv_nmos w=1.5u l=0.13u     $ dummy gate, equal load on pre_p and pre_n
 xmdpo vss post_p vss vss sg13_lv_nmos w=1.5u l=0.13u    $ dummy gate, equal load on post_p and post_n
 

@@ -127,7 +127,7 @@ real starve bias and bias generator in the 400 MHz band):
 | ff_hot | 82.3 | 77.4 | 105.4 |
 | Limit | 60 | 45 | 45 |
 
-Crossed corners (issue 5; runs X-2 on the circuit of commit 420cca2, which a7ec118 does not
+Crossed corners (runs X-2 on the circuit of commit 420cca2, which a7ec118 does not
 change, outside CI, through benches/crossed_corners.toml, one run of each bench at each
 crossing: stability, tuning in the 400 MHz band, lock at 400 MHz from reset, and pulse at
 400 MHz):
