@@ -2,7 +2,8 @@ Whole pulse-position generator from reset, with width and centre codes
 
 .param fref=400e6
 .param period={1/fref}
-.param tmax={period/125}
+* the lock bench's maximum step
+.param tmax={period/80}
 .param tstop={52*period}
 .param range1={fref > 240e6 ? vdd : 0}
 .param range0={(fref > 175e6 && fref < 240e6) || fref > 340e6 ? vdd : 0}

@@ -265,3 +265,80 @@ restart and the reference_gap row failed on the unfinished lock rather than on
 the gap. A repeat with vbn and vbp saved showed that they drift by about 4 mV
 while the line is idle. Fix: the gap starts at period 55; the first error after
 the restart is then -30 ps and the last ten stay within 7.5 ps.
+
+Detector window cut on the early side
+-------------------------------------
+
+From the slow rail at tt and 400 MHz the loop overshot to an error of about
+-240 ps and then took some 35 periods to come back, which left 40 ps of error
+at the end of the run (runs CI-3 and CI-4). A repeat with the guard's armed
+node and the detector's window saved (run ARM-1) showed why: S came 610 ps
+after the reference edge, the window was armed 275 ps after it through the
+dead-line flip-flop, and the detector's window gate opened 521 ps after it. An
+E edge that came 230 ps before S therefore reached the detector only 90 ps
+before S, so the early side of the detector saturated at about one step while
+the late side reached four. Fix: the reference level arms the window directly,
+alongside the flip-flop that holds it after the reference falls. The same
+start then recovered from its overshoot at about twice the rate, and its error
+at the end fell from 40 to 17.5 ps (run ARM-2). The gap protection is
+unchanged, because a stopped reference is low.
+
+Summing-node common mode after an early enable
+----------------------------------------------
+
+At 400 MHz the lock bench raises enable 12.5 ns after the supply ramp, and the
+summing nodes' common mode then falls by about 345 mV at tt and ss_cold. A
+repeat with the integrator's nodes saved (run SUM-0) showed the cause: the
+integrator's own bias and the band current are still rising at 12.5 ns (the
+line's vbn reaches its final value only at about 25 ns), so the
+common-mode amplifier cannot hold the outputs when enable lets the output
+branches go, and the summing nodes follow the outputs through the
+capacitors. Two reset schemes were tried, and neither went into the product:
+
+1. A start-up count of six reference edges before the loop runs, with the OTA
+   kept running through reset (run SUM-1): 134 mV at tt and 165 mV at ss_cold
+   at 400 MHz, and 98 mV at tt and 200 MHz against 76 mV before. The held
+   summing nodes were pulled by the OTA's unbalanced common-mode current while
+   its bias rose, and its common-mode loop saw no error through the closed
+   reset switches.
+2. A unity-gain reset, the capacitors shorted with no held reference, so the
+   common-mode loop stays closed through reset (run SUM-2): 505 mV at tt,
+   because before its bias is up the OTA holds nothing.
+
+With the start-up count the first error after enable was that of a settled
+line (-503 ps at tt and 400 MHz), and the loop still overshot by 20%, so the
+overshoot from reset is the loop's own and not a trace of the supply ramp.
+The row stays open. The next step is a faster start of the bias generator,
+whose input node carries the gates of some 250 unit devices on 10 uA.
+
+Loop gain against the lag of the tuning chain
+---------------------------------------------
+
+From the decay of the error in the lock runs, the loop gain is about 0.13 at
+tt and 400 MHz, but only about 0.07 at ss_cold and 0.055 at ff_hot in the
+200 MHz band, so those starts were still converging after 60 periods (12.7 to
+26.7 ps in run CI-4). Raising the gain was tried three times, each with the
+window fix above and with the guard current scaled so that the guard's step
+per period stayed the same:
+
+1. Integrating capacitors of 0.35 pF instead of 0.5 pF (runs GAIN-1): ss_cold
+   at 200 MHz from reset ended at 8.9 ps, ff_hot at 200 MHz from the slow rail
+   at 7.0 ps and tt at 400 MHz from the slow rail at 6.0 ps, but tt at 400 MHz
+   from reset rang (120 ps, then -17 ps) and ended at 13.2 ps with 2.1 mV of
+   ripple.
+2. 0.42 pF (runs GAIN-2): tt at 400 MHz from reset 11.2 ps, ss_cold at 200 MHz
+   10.6 ps, tt at 200 MHz 8.8 ps against 5.3 ps at 0.5 pF.
+3. 0.35 pF with the fine mirror in starve_bias at 0.25 um instead of 0.5 um
+   (runs GAIN-3): the overshoot from reset grew to 30% at tt in both bands.
+
+An AC run of the tuning chain at tt in the 400 MHz band (run AC-1, the
+control differential at its lock value) shows why: vbn already lags the
+control by 26 degrees at 10.8 MHz, near the loop's crossing, and the fine
+current by 17 degrees at 13.7 MHz while its magnitude is still flat, so most
+of the lag comes from the transconductor's translinear stage rather than
+from the line's gate load on vbn. The plan asks for every pole of the loop
+above 100 MHz; with this lag, no single capacitor value meets both the
+typical 400 MHz start and the slow 200 MHz corners. The product keeps 0.5 pF,
+the static_phase_error, control_ripple and lock_time rows stay open with
+their best figures, and the next step is a faster transconductor before the
+gain is raised.
