@@ -1,8 +1,10 @@
 Lock of the delay-locked loop from reset or from a control rail
 
-.param fref=400e6 start=0 gap=0 steps=80
+* In the 400 MHz band a step of T/80 gave the error and lock time of T/125 within 0.2 ps, in
+* 27% less time. At 200 MHz T/80 (62.5 ps) moved the error by 3 to 29 ps, so the lower bands keep
+* T/125.
+.param fref=400e6 start=0 gap=0 steps={fref > 300e6 ? 80 : 125}
 .param period={1/fref}
-* A step of T/80 gave the lock figures of T/125 within 0.2 ps, in 27% less time.
 .param tmax={period/steps}
 .param gap_start={55*period}
 .param tstop={gap > 0 ? gap_start + (gap + 15)*period : 60*period}

@@ -3,7 +3,7 @@ Whole pulse-position generator from reset, with width and centre codes
 .param fref=400e6
 .param period={1/fref}
 * the lock bench's maximum step
-.param tmax={period/80}
+.param tmax={period/(fref > 300e6 ? 80 : 125)}
 .param tstop={52*period}
 .param range1={fref > 240e6 ? vdd : 0}
 .param range0={(fref > 175e6 && fref < 240e6) || fref > 340e6 ? vdd : 0}

@@ -280,8 +280,8 @@ before S, so the early side of the detector saturated at about one step while
 the late side reached four. Fix: the reference level arms the window directly,
 alongside the flip-flop that holds it after the reference falls. The same
 start then recovered from its overshoot at about twice the rate, and its error
-at the end fell from 40 to 17.5 ps (run ARM-2). The gap protection is
-unchanged, because a stopped reference is low.
+at the end fell from 40 to 17.5 ps (run ARM-2). The gap run still met its row
+(7.7 ps), because a stopped reference is low.
 
 Summing-node common mode after an early enable
 ----------------------------------------------
@@ -293,7 +293,7 @@ integrator's own bias and the band current are still rising at 12.5 ns (the
 line's vbn reaches its final value only at about 25 ns), so the
 common-mode amplifier cannot hold the outputs when enable lets the output
 branches go, and the summing nodes follow the outputs through the
-capacitors. Two reset schemes were tried, and neither went into the product:
+capacitors. Three changes were tried, and none went into the product:
 
 1. A start-up count of six reference edges before the loop runs, with the OTA
    kept running through reset (run SUM-1): 134 mV at tt and 165 mV at ss_cold
@@ -304,12 +304,21 @@ capacitors. Two reset schemes were tried, and neither went into the product:
 2. A unity-gain reset, the capacitors shorted with no held reference, so the
    common-mode loop stays closed through reset (run SUM-2): 505 mV at tt,
    because before its bias is up the OTA holds nothing.
+3. A start-up kick in bias_gen, a PMOS that adds about 40 uA to the input node
+   until a copy of the input current outruns a weak pull-up (runs SUM-3, at
+   400 MHz from reset): 248 mV at tt, 322 mV at ss_cold and 113 mV at ff_hot.
+   The input node then settles within a few ns, but the integrator's own bias
+   chain and the floated output branches still let the common mode fall by
+   0.25 V at enable, and the first line period after enable still ran long
+   (+663 ps against -492 ps a few periods later), so the overshoot figure
+   against the first error rose from 20% to 74%.
 
 With the start-up count the first error after enable was that of a settled
 line (-503 ps at tt and 400 MHz), and the loop still overshot by 20%, so the
 overshoot from reset is the loop's own and not a trace of the supply ramp.
-The row stays open. The next step is a faster start of the bias generator,
-whose input node carries the gates of some 250 unit devices on 10 uA.
+The row stays open after these three attempts. The next step is to hold the
+integrator's output branches at their working levels through reset rather than
+float them, together with the kick.
 
 Loop gain against the lag of the tuning chain
 ---------------------------------------------
@@ -321,15 +330,19 @@ tt and 400 MHz, but only about 0.07 at ss_cold and 0.055 at ff_hot in the
 window fix above and with the guard current scaled so that the guard's step
 per period stayed the same:
 
-1. Integrating capacitors of 0.35 pF instead of 0.5 pF (runs GAIN-1): ss_cold
-   at 200 MHz from reset ended at 8.9 ps, ff_hot at 200 MHz from the slow rail
-   at 7.0 ps and tt at 400 MHz from the slow rail at 6.0 ps, but tt at 400 MHz
-   from reset rang (120 ps, then -17 ps) and ended at 13.2 ps with 2.1 mV of
-   ripple.
-2. 0.42 pF (runs GAIN-2): tt at 400 MHz from reset 11.2 ps, ss_cold at 200 MHz
-   10.6 ps, tt at 200 MHz 8.8 ps against 5.3 ps at 0.5 pF.
+1. Integrating capacitors of 0.35 pF instead of 0.5 pF (runs GAIN-1): tt at
+   400 MHz from the slow rail ended at 6.0 ps against 17.5 ps at 0.5 pF, but
+   from reset the loop rang (120 ps, then -17 ps) and ended at 13.2 ps with
+   2.1 mV of ripple, against 7.2 ps.
+2. 0.42 pF (runs GAIN-2): tt at 400 MHz from reset 11.2 ps, from the slow rail
+   4.3 ps.
 3. 0.35 pF with the fine mirror in starve_bias at 0.25 um instead of 0.5 um
-   (runs GAIN-3): the overshoot from reset grew to 30% at tt in both bands.
+   (runs GAIN-3): the overshoot at tt and 400 MHz from reset grew to 30%.
+
+These runs took their 200 MHz starts at a maximum step of T/80 (62.5 ps),
+which a later comparison at T/125 showed to move the 200 MHz error by 3 to
+29 ps (runs STEP-3), so only their 400 MHz figures are compared here, and the
+200 MHz rows have no recorded gain attempt yet.
 
 An AC run of the tuning chain at tt in the 400 MHz band (run AC-1, the
 control differential at its lock value) shows why: vbn already lags the
@@ -338,7 +351,7 @@ current by 17 degrees at 13.7 MHz while its magnitude is still flat, so most
 of the lag comes from the transconductor's translinear stage rather than
 from the line's gate load on vbn. The plan asks for every pole of the loop
 above 100 MHz; with this lag, no single capacitor value meets both the
-typical 400 MHz start and the slow 200 MHz corners. The product keeps 0.5 pF,
+typical 400 MHz start and its slow-rail start. The product keeps 0.5 pF,
 the static_phase_error, control_ripple and lock_time rows stay open with
 their best figures, and the next step is a faster transconductor before the
 gain is raised.

@@ -283,9 +283,11 @@ edges agree on it, and not before the third S edge after enable, so neither a st
 a line whose bias has not settled moves the control. Two reference edges without an S edge
 between them mark a dead line, which takes the long drive. The guard current is a 42nd of the
 vbn diode current, four times that beyond tap 16, so it moves the line by a similar share of a
-period in every band and corner. The detector's window is armed by a reference edge until the
-S edge that it launched has fallen, so after a reference gap it acts only on a fresh edge, and
-it stays shut while the guard drives.
+period in every band and corner. The detector's window is armed while the reference is high,
+and after that until the S edge that the reference edge launched has fallen, so after a
+reference gap it acts only on a fresh edge, and it stays shut while the guard drives. Arming
+from the reference level rather than through a flip-flop leaves the window open on its early
+side, where E comes before the S edge of the same period.
 
 The edge combiner sets its pulse from the rising edge of the start tap and clears it from the
 rising edge of the end tap, through identical paths, so tap duty places no edge.
@@ -330,7 +332,7 @@ the specification that is not built yet. CI prints it after the sign-off.
 | cells/ | one SPICE subcircuit per block; dll_core and pulse_dll only connect blocks; delay_line and phase_selector are written by generators |
 | rtl/ | pulse_map in SystemVerilog |
 | benches/ | ngspice decks of the lock, pulse, DNL, stability, tuning and line-step benches, and the crossed-corner configuration |
-| scripts/ | measurements (Tcl), the DNL secant search, the tuning bench, the pulse_map synthesis, the netlist generators and the layout script |
+| scripts/ | measurements (Tcl), the DNL control search, the tuning bench, the pulse_map synthesis, the netlist generators and the layout script |
 | tests/ | tests of the measurements and the exhaustive pulse_map bench, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | doc/ | design review, design failures and the layout picture |
