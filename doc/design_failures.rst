@@ -281,7 +281,13 @@ the late side reached four. Fix: the reference level arms the window directly,
 alongside the flip-flop that holds it after the reference falls. The same
 start then recovered from its overshoot at about twice the rate, and its error
 at the end fell from 40 to 17.5 ps (run ARM-2). The gap run still met its row
-(7.7 ps), because a stopped reference is low.
+(7.7 ps), because a stopped reference is low. In run CI-8 the change also moved
+the unlocked 400 MHz corners: the function row at ss_cold went from 0.487 to
+0.541 LSB, and the overshoot at ff_hot from the slow rail from 19.1% to 28.4%,
+while the 200 MHz errors from the rails at ss_cold and from the slow rail at
+ff_hot fell by 1.1 to 8.8 ps and the ss_cold start from reset stayed at 15.5 ps.
+The product keeps the change, because the cut window was a defect of the
+detector at every corner.
 
 Summing-node common mode after an early enable
 ----------------------------------------------

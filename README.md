@@ -33,19 +33,21 @@ iref ─► bias_gen ─► band current ─► starve_bias ◄─ fine current 
 
 ## Results
 
-Unless a paragraph names another run, every figure below comes from run CI-4: `.ci/run` on a
-clean clone of commit 7a85f5f (2026-12-20), which runs `make test` and so `signoff run` on
+Unless a paragraph names another run, every figure below comes from run CI-8: `.ci/run` on a
+clean clone of commit caaa26b (2026-12-20), which runs `make test` and so `signoff run` on
 both configurations, and ended with exit 0 (SIGNOFF PASS for the drawn line, SIGNOFF OPEN for
-the whole circuit). Run CI-3 (commit a7ec118, the same circuit with the reference gap of the
-lock bench at period 35) gave the same figures except for the gap run. Every figure is from
-the schematic with estimated wire loads, except the drawn line's own row, which is judged on
-its extraction. The circuit is the resized cell with the translinear transconductor and
-per-band bias plan, the two-inverter latch reset from cell 4, the guard taps 11, 16 and 25,
-and detector and guard currents copied from vbn.
+the whole circuit). Every figure is from the schematic with estimated wire loads, except the
+drawn line's own row, which is judged on its extraction. The circuit is the resized cell with
+the translinear transconductor and per-band bias plan, the two-inverter latch reset from
+cell 4, the guard taps 11, 16 and 25, detector and guard currents copied from vbn, and the
+detector window armed from the reference level. Run CI-7 (commit 895e6eb) was the same
+circuit with a maximum step of T/80 in every band; its 400 MHz figures equal CI-8's, and its
+200 and 150 MHz figures are superseded (see the maximum step below). Runs CI-3 and CI-4 were
+the circuit before the window change.
 
-Which bands lock at every corner: the 200 MHz band ends within 0.998 to 1.002 T from every
+Which bands lock at every corner: the 200 MHz band ends within 0.998 to 1.001 T from every
 start at all three corners, with the error inside 10 ps at tt and from reset and the fast rail
-at ff_hot, and 12.7 to 26.7 ps, still converging, at ss_cold and from the slow rail at ff_hot.
+at ff_hot, and 11.0 to 17.9 ps, still converging, at ss_cold and from the slow rail at ff_hot.
 The 400 MHz band locks at tt only. The 150 MHz stretch band locks from reset at all three
 corners.
 
@@ -54,68 +56,86 @@ a W = 7 code that wraps through phase 0, one period measured per code):
 
 | Corner, reference | edge_error_lsb | power_mw | Limit |
 |---|---|---|---|
-| tt, 400 MHz | 0.229 | 4.90 | 0.5 LSB, 6 mW |
-| tt, 200 MHz (project row function_200mhz) | 0.160 | 2.62 | 0.5 LSB |
-| ss_cold, 400 MHz | 0.487 | 4.10 | 0.5 LSB |
-| ff_hot, 400 MHz | 0.380 | 6.27 | 0.5 LSB |
+| tt, 400 MHz | 0.220 | 4.89 | 0.5 LSB, 6 mW |
+| tt, 200 MHz (project row function_200mhz) | 0.159 | 2.62 | 0.5 LSB |
+| ss_cold, 400 MHz | 0.541 | 4.11 | 0.5 LSB |
+| ff_hot, 400 MHz | 0.315 | 6.30 | 0.5 LSB |
 
 At ss_cold and ff_hot the 400 MHz line is not locked when the codes are measured (D/T about
-1.02 and 0.99), which is most of the edge error there; the power row stands at tt only.
+1.02 and 0.99), which is most of the edge error there, and at ss_cold the function row is
+missed (it was 0.487 LSB in run CI-4, before the window change); the power row stands at tt
+only.
 
 Lock (lock bench, ref at 45% duty, 60 periods; start -1 is the fast control rail, 0 the
 enable reset after a supply ramp, +1 the slow rail, "stuck latch" the start with the duty
 latch set and every tap high, design review case A3; the gap run stops the reference for ten
 periods). "Not locked" means that the error never stayed within 10 ps before the run ended,
 so the bench prints no lock time. The analysis time is ngspice's own; no other simulation
-shared the machine's eight cores with run CI-4.
+shared the machine's eight cores with run CI-8.
 
 | Corner, reference, start | delay_periods | error_ps | lock_time_ns | ripple_mv | overshoot_pct | sum_cm_excursion_mv | Analysis time (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 400 MHz, -1 | 0.9975 | 6.2 | 111.9 | 0.45 | 13.0 | 29.0 | 422 |
-| tt, 400 MHz, 0 | 0.9971 | 7.3 | 99.4 | 0.45 | 20.9 | 346.0 | 397 |
-| tt, 400 MHz, +1 | 0.9968 | 40.0 | 146.9 | 8.03 | 21.3 | 35.8 | 417 |
-| tt, 400 MHz, 0, gap 10 | 0.9990 | 7.5 | 164.4 | 0.93 | 20.9 | 346.0 | 523 |
-| tt, 200 MHz, -1 | 0.9991 | 4.7 | 193.4 | 0.29 | 0.9 | 39.4 | 500 |
-| tt, 200 MHz, 0 | 0.9990 | 5.3 | 138.4 | 0.17 | 15.1 | 75.8 | 470 |
-| tt, 200 MHz, +1 | 0.9990 | 5.4 | 198.4 | 0.15 | 0.3 | 33.7 | 489 |
-| tt, 200 MHz, stuck latch | 0.9989 | 5.3 | 133.4 | 0.16 | 5.0 | 14.5 | 559 |
-| tt, 150 MHz, 0 | 0.9992 | 5.1 | 164.4 | 0.15 | 28.8 | 65.3 | 579 |
-| ss_cold, 400 MHz, -1 | 0.9780 | 61.1 | not locked | 14.24 | 0.0 | 91.5 | 504 |
-| ss_cold, 400 MHz, 0 | 1.0219 | 63.7 | not locked | 16.47 | 0.0 | 344.1 | 475 |
-| ss_cold, 400 MHz, +1 | 1.0089 | 25.3 | not locked | 7.31 | 0.0 | 90.9 | 509 |
-| ss_cold, 200 MHz, -1 | 0.9980 | 13.1 | not locked | 0.79 | 0.0 | 81.3 | 458 |
-| ss_cold, 200 MHz, 0 | 0.9979 | 15.3 | not locked | 1.11 | 2.4 | 158.4 | 422 |
-| ss_cold, 200 MHz, +1 | 0.9979 | 12.7 | not locked | 0.78 | 0.9 | 86.0 | 578 |
-| ss_cold, 200 MHz, stuck latch | 0.9982 | 9.1 | 153.7 | 0.14 | 2.1 | 37.3 | 474 |
-| ss_cold, 150 MHz, 0 | 0.9985 | 9.8 | 231.3 | 0.20 | 0.1 | 92.5 | 539 |
-| ff_hot, 400 MHz, -1 | 0.9929 | 17.6 | not locked | 2.93 | 15.8 | 48.2 | 566 |
-| ff_hot, 400 MHz, 0 | 0.9906 | 23.5 | not locked | 2.35 | 36.9 | 114.8 | 567 |
-| ff_hot, 400 MHz, +1 | 0.9880 | 33.8 | not locked | 6.62 | 19.1 | 44.5 | 591 |
-| ff_hot, 200 MHz, -1 | 0.9995 | 3.2 | 218.3 | 2.93 | 0.5 | 48.6 | 641 |
-| ff_hot, 200 MHz, 0 | 0.9989 | 5.6 | 208.3 | 2.59 | 4.0 | 48.0 | 625 |
-| ff_hot, 200 MHz, +1 | 1.0018 | 26.7 | 298.3 | 7.32 | 0.0 | 48.4 | 643 |
-| ff_hot, 200 MHz, stuck latch | 0.9986 | 7.0 | 183.3 | 1.59 | 0.9 | 31.8 | 523 |
-| ff_hot, 150 MHz, 0 | 0.9988 | 7.7 | 251.0 | 1.19 | 3.0 | 42.2 | 632 |
+| tt, 400 MHz, -1 | 0.9975 | 6.2 | 119.4 | 1.17 | 18.6 | 30.6 | 360 |
+| tt, 400 MHz, 0 | 0.9971 | 7.2 | 99.4 | 0.38 | 20.3 | 345.9 | 331 |
+| tt, 400 MHz, +1 | 0.9973 | 17.5 | 139.4 | 2.66 | 20.3 | 35.7 | 356 |
+| tt, 400 MHz, 0, gap 10 | 0.9987 | 7.7 | 164.4 | 0.84 | 20.3 | 345.9 | 360 |
+| tt, 200 MHz, -1 | 0.9991 | 4.7 | 203.4 | 0.29 | 1.0 | 39.8 | 507 |
+| tt, 200 MHz, 0 | 0.9990 | 5.4 | 148.4 | 0.14 | 15.1 | 75.8 | 498 |
+| tt, 200 MHz, +1 | 0.9990 | 5.4 | 188.4 | 0.13 | 0.3 | 31.4 | 514 |
+| tt, 200 MHz, stuck latch | 0.9989 | 5.3 | 133.4 | 0.15 | 4.9 | 14.5 | 453 |
+| tt, 150 MHz, 0 | 0.9992 | 5.1 | 171.1 | 0.12 | 28.7 | 65.3 | 452 |
+| ss_cold, 400 MHz, -1 | 0.9780 | 61.7 | not locked | 12.52 | 0.0 | 118.4 | 309 |
+| ss_cold, 400 MHz, 0 | 1.0248 | 70.9 | not locked | 17.84 | 0.0 | 344.1 | 269 |
+| ss_cold, 400 MHz, +1 | 1.0154 | 43.4 | not locked | 11.24 | 0.0 | 89.3 | 289 |
+| ss_cold, 200 MHz, -1 | 0.9980 | 12.0 | 298.7 | 0.64 | 0.0 | 84.6 | 483 |
+| ss_cold, 200 MHz, 0 | 0.9979 | 15.5 | not locked | 1.15 | 2.4 | 158.4 | 467 |
+| ss_cold, 200 MHz, +1 | 0.9980 | 11.0 | 298.7 | 0.54 | 0.5 | 84.0 | 445 |
+| ss_cold, 200 MHz, stuck latch | 0.9982 | 9.0 | 153.7 | 0.14 | 2.1 | 37.3 | 412 |
+| ss_cold, 150 MHz, 0 | 0.9985 | 9.8 | 231.3 | 0.20 | 0.1 | 92.5 | 440 |
+| ff_hot, 400 MHz, -1 | 0.9930 | 17.4 | not locked | 2.88 | 10.3 | 50.9 | 326 |
+| ff_hot, 400 MHz, 0 | 0.9906 | 23.6 | not locked | 2.26 | 24.0 | 115.1 | 286 |
+| ff_hot, 400 MHz, +1 | 0.9874 | 38.6 | not locked | 7.34 | 28.4 | 46.8 | 292 |
+| ff_hot, 200 MHz, -1 | 0.9997 | 5.2 | 233.3 | 3.33 | 0.6 | 50.3 | 442 |
+| ff_hot, 200 MHz, 0 | 0.9989 | 5.4 | 208.3 | 2.59 | 3.9 | 48.0 | 439 |
+| ff_hot, 200 MHz, +1 | 1.0006 | 17.9 | 278.3 | 5.56 | 0.0 | 50.7 | 437 |
+| ff_hot, 200 MHz, stuck latch | 0.9986 | 6.9 | 183.3 | 1.59 | 0.8 | 31.9 | 474 |
+| ff_hot, 150 MHz, 0 | 0.9988 | 7.7 | 251.0 | 1.14 | 3.0 | 42.6 | 489 |
 | Limit | 0.98 to 1.02 | 10 | 400 | 2 | 10 (project) | 80 (project) | |
 
 The stuck-latch starts lock at all three corners (project row latch_recovery, met). The gap
 run stops the reference at period 55, ten periods after the loop locks from reset: the error
-is -30 ps on the first period after the restart (lock_figures' restart line in CI-4), because vbn rises by 3.7 mV and vbp falls by
-4.4 mV while the line is idle (read from a repeat of an earlier gap run with the bias nodes
-saved, run GAP-1), and stays within 7.5 ps over the last ten periods (project row
-reference_gap, met). In run CI-3 the gap began at period 35, before lock, and that run read
+is -30.5 ps on the first period after the restart (lock_figures' restart line), because vbn
+rises by 3.7 mV and vbp falls by 4.4 mV while the line is idle (read from a repeat of an
+earlier gap run with the bias nodes saved, run GAP-1), and stays within 7.7 ps over the last
+ten periods (project row reference_gap, met). In run CI-3 the gap began at period 35, before lock, and that run read
 29.5 ps on the unfinished lock. From reset at ff_hot and 400 MHz (run LOCK-1, which ended in
-the same state as CI-4) the control runs to -0.746 V, at the end of the integrator's swing,
+the same state as runs CI-4 and CI-8) the control runs to -0.746 V, at the end of the integrator's swing,
 and comes back to -0.715 V within six periods, so the integrator does not wind up, but the
-line there cannot reach T. The slow-rail start at tt and 400 MHz locked at 117 ns with
-ngspice's default solver (run LOCK-1) and overshot to 0.975 T with KLU in runs CI-3 and CI-4;
-the two solvers' runs part within the first three periods.
+line there cannot reach T. The slow-rail start at tt and 400 MHz overshoots to an error of
+-230 ps and then decays at a loop gain of about 0.1 a period, so it ends at 17.5 ps; before
+the window change it ended at 40 ps (runs CI-3 and CI-4), and with ngspice's default solver
+it had locked at 117 ns (run LOCK-1).
 
 The ss_cold start from reset at 200 MHz ended at D/T 0.99793 and 15.3 ps with the maximum
-step at T/125 and at 0.99782 and 15.3 ps at T/100 (run STEP-1, signoff sim), the same state.
+step at T/125 and at 0.99782 and 15.3 ps at T/100 (run STEP-1, signoff sim, circuit of
+commit 420cca2), the same state.
+
+Maximum step: in the 400 MHz band the lock bench now steps at most T/80. From reset at tt
+(runs STEP-2, one run each on a shared machine) T/125, T/100, T/80, T/60 and T/50 gave errors of
+7.29, 7.17, 7.10, 6.72 and 5.43 ps and lock times of 99.4, 99.4, 99.4, 101.9 and 94.4 ns,
+and T/80 took 27% less time than T/125. In the 200 MHz band T/80 (62.5 ps) moved the error
+from 5.36 to 8.7 ps at tt from reset and from 5.25 to 34.5 ps at ff_hot from the fast rail
+(runs STEP-3 at T/125 against run CI-7 at T/80), so the lower bands keep T/125. The pulse
+bench follows the same rule.
+
+The guard's ten flip-flops are one subcircuit instantiated ten times; the lock run at tt and
+400 MHz from reset gave the same figures to the last printed digit before and after (run
+GUARD-1).
 
 Phase-step DNL at 400 MHz after mismatch (DNL bench, ten fixed-seed samples at tt, control
-found by a secant search for D = T): 0.090 to 0.232 LSB, against a limit of 0.5 LSB.
+found by a bracketing search for D = T, the steps taken from the seven-period search run that
+meets a 0.5 ps tolerance): 0.091 to 0.233 LSB, against a limit of 0.5 LSB. The search takes three
+or four runs a sample, where the secant search of run CI-4 took three to six and a final run.
 
 Integrator stability (stability bench, double injection; the detector now takes vbn from the
 real starve bias and bias generator in the 400 MHz band):
@@ -145,7 +165,8 @@ so the loop does not lock and the pulse bench loses a pulse; at the other crossi
 ends near T with 16 to 42 ps of error, as at ss_cold and ff_hot, and ff_hot_lv overshoots by
 77.5%. The stability rows hold at every crossing. Both findings stand on the open-items list.
 The slow corner at 1.32 V is as fast as tt, which points at the cell's stack headroom at
-1.08 V (doc/design_failures.rst).
+1.08 V (doc/design_failures.rst). The window arming and the maximum-step changes came after
+these runs and have not been run at the crossings.
 
 Step accuracy: run ACC-1 (first build) found the first step of the chain 4.7 to 5.1 ps off a
 1 ps run at the same control. Run ACC-2 (`make accuracy`, signoff sim on the circuit of commit
@@ -153,7 +174,10 @@ Step accuracy: run ACC-1 (first build) found the first step of the chain 4.7 to 
 moved by 2.0 mV, the worst of the 32 steps differed by 0.51 ps (0.0066 LSB) from the T/125
 run, and the DNL by 0.0018 LSB. The T/125 step therefore holds the DNL figure to well within
 0.05 LSB. (That run's printed reference step read 76.3 ps, because a loop variable reused the
-step's name after the fine runs; the decks show the 2 ps step, and the print is fixed.)
+step's name after the fine runs; the decks show the 2 ps step, and the print is fixed.) With
+the bracketing search, the same comparison on the circuit of commit 983826c (run ACC-3) gave a
+control offset of 1.8 mV, a worst step 0.51 ps (0.0065 LSB) off the 2 ps run and a DNL
+difference of 0.0023 LSB, in 1,120 s of CPU against 2,025 s for ACC-2.
 
 Line tuning (tuning bench, D/T against the held control differential through the real
 transconductor, starve bias and bias generator, runs TUNE-1 on the circuit of commit 420cca2,
@@ -189,7 +213,7 @@ Drawn delay line (signoff/delay_line.toml, extracted with capacitance only):
 
 The array is drawn by scripts/draw_delay_line.py from the kit's PCells in two rows of 24
 columns, folded between cells 15 and 16 so that S and E sit side by side, with dummy cells at
-the row ends and the fold. Run CI-4 gave SIGNOFF PASS: zero DRC errors, an LVS match and an
+the row ends and the fold. Run CI-8 gave SIGNOFF PASS: zero DRC errors, an LVS match and an
 area of 19,719 um2 (463.8 by 42.5 um) for the resized cell. The one row of that configuration
 is the worst of the 31 steps from tap 0 to tap 31 against their mean, on the extracted line
 with fixed starve currents (70 and 30 uA into starve_bias) and a 400 MHz line input.
@@ -295,30 +319,29 @@ rising edge of the end tap, through identical paths, so tap duty places no edge.
 ## CPU time
 
 Time of each bench run, single-threaded ngspice (ngspice's own analysis time, printed by each
-deck), from run CI-4, which had the machine's eight cores to itself; the whole of CI-4 used
-344.1 CPU minutes (`time` of `.ci/run`) in 48.4 minutes of wall time. All sign-off
-simulations use KLU, which took 20% less time than ngspice's default solver on a 16-period
-lock run at tt and gave the same edges to 0.1 ps. No run reached 25 minutes (1,500 s).
+deck), from run CI-8, which had the machine's eight cores to itself; the whole of CI-8 used
+243.7 CPU minutes (`time` of `.ci/run`) in 36.0 minutes of wall time, against 344.1 CPU
+minutes in run CI-4. All sign-off simulations use KLU, which took 20% less time than ngspice's
+default solver on a 16-period lock run at tt and gave the same edges to 0.1 ps.
 
-| Bench | Runs in CI | Time per run, CI-4 | Time per run, CI-2 (first build, shared machine) |
+| Bench | Runs in CI | Time per run, CI-8 | Time per run, CI-4 |
 |---|---|---|---|
-| lock, 60 periods (80 with the gap) | 25 (3 corners, 2 references, 3 starts; 150 MHz from reset; the stuck-latch start at 200 MHz; the gap run at tt) | 397 to 643 s, 13,104 s in all | 579 to 1,364 s |
-| pulse, 52 periods at 400 MHz | 3 (one per corner) | 703 to 825 s | 1,020 to 1,186 s |
-| pulse, 52 periods at 200 MHz | 1 (tt) | 907 s | 1,349 s |
-| dnl, secant search (6-period runs, about four a sample) and final run (8 periods) at 400 MHz | 10 samples at tt | 242 to 416 s for the whole search of a sample, 3,576 s in all | 57 to 77 s a search run |
-| stability, AC | 3 (one per corner) and 3 more for the planted fault | under 10 s | about 7 s |
-| delay_line steps on the extracted line, signoff/delay_line.toml | 3 (one per corner) | 83 to 91 s | 108 to 112 s |
-| delay_line DRC, LVS and extraction | once, and LVS again for the planted fault | 12, 7 and 7 s of wall time | 21, 10 and 10 s |
-| tuning bench, 9 control values (make tuning) | not in CI | 440 to 618 s a band and corner on a shared machine (runs TUNE-1) | not recorded |
-| step accuracy (make accuracy) | not in CI | 2,025 s of CPU for one sample on a shared machine (run ACC-2) | did not complete |
+| lock, 60 periods (80 with the gap), at most T/80 in the 400 MHz band and T/125 below | 25 (3 corners, 2 references, 3 starts; 150 MHz from reset; the stuck-latch start at 200 MHz; the gap run at tt) | 269 to 360 s at 400 MHz, 412 to 514 s below, 10,129 s in all | 397 to 643 s, 13,104 s in all |
+| pulse, 52 periods at 400 MHz | 3 (one per corner) | 451 to 561 s | 703 to 825 s |
+| pulse, 52 periods at 200 MHz | 1 (tt) | 769 s | 907 s |
+| dnl, bracketing search of seven-period runs at 400 MHz, three or four a sample | 10 samples at tt | 128 to 195 s a sample, 1,587 s in all | 242 to 416 s a sample, 3,576 s in all |
+| stability, AC | 3 (one per corner) and 3 more for the planted fault | under 10 s | under 10 s |
+| delay_line steps on the extracted line, signoff/delay_line.toml | 3 (one per corner) | 83 to 97 s | 83 to 91 s |
+| delay_line DRC, LVS and extraction | once, and LVS again for the planted fault | 14, 8 and 8 s of wall time | 12, 7 and 7 s of wall time |
+| tuning bench, 9 control values (make tuning) | not in CI | 440 to 618 s a band and corner on a shared machine (runs TUNE-1) | |
+| step accuracy (make accuracy) | not in CI | 1,120 s of CPU for one sample (run ACC-3) | 2,025 s (run ACC-2) |
 | measurement tests and the 512-code pulse_map bench | every CI run | under 2 s together | under 2 s |
 
-At about 344 CPU minutes, CI is well above the aim of about 200 and would not finish within
-120 minutes on two cores. The 25 lock runs are about two thirds of it, and every one of them
-is a row of the specification or a project row; the next trims are the pulse bench's 37
-periods of lock before its codes, the DNL search's runs, and the lock runs' maximum step
-(T/100 took 12% less time than T/125 on a 16-period run, with the last edges 5.5 ps apart),
-each to be checked against the rows it feeds before it goes in.
+At about 244 CPU minutes, CI is still above the aim of about 200 and would take about two
+hours on two cores. The lock runs are two thirds of it, and every one of them is a row of the
+specification or a project row. The 400 MHz band already steps at T/80; the lower bands need
+T/125 (run STEP-3). The next saving has to come from the loop itself: a loop that locks in
+fewer periods allows shorter runs, and the pulse bench spends 37 of its 52 periods on lock.
 
 ## Open items
 
