@@ -347,8 +347,12 @@ per period stayed the same:
 
 These runs took their 200 MHz starts at a maximum step of T/80 (62.5 ps),
 which a later comparison at T/125 showed to move the 200 MHz error by 3 to
-29 ps (runs STEP-3), so only their 400 MHz figures are compared here, and the
-200 MHz rows have no recorded gain attempt yet.
+29 ps (runs STEP-3), so only their 400 MHz figures are compared here. The
+0.35 pF circuit of GAIN-1 was then run in the 200 MHz band at T/125 (runs
+GAIN-4): ss_cold ended at 8.9 to 9.3 ps from every start (11.0 to 15.5 ps at
+0.5 pF in run CI-8), tt from reset at 5.4 ps, but ff_hot ended at 11.3 ps from
+the slow rail and rang from the fast rail, ending at 24.7 ps with 8.8 mV of
+ripple (5.2 ps and 3.3 mV at 0.5 pF).
 
 An AC run of the tuning chain at tt in the 400 MHz band (run AC-1, the
 control differential at its lock value) shows why: vbn already lags the
