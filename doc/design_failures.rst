@@ -365,3 +365,36 @@ typical 400 MHz start and its slow-rail start. The product keeps 0.5 pF,
 the static_phase_error, control_ripple and lock_time rows stay open with
 their best figures, and the next step is a faster transconductor before the
 gain is raised.
+
+Loop judged on a line faster than its drawing
+---------------------------------------------
+
+The loop's benches simulate the schematic line, which estimates 1 fF of wiring
+on each cell output (``CELL_WIRE_FF`` in scripts/gen_delay_line.py). The PCell
+array that was drawn again for the resized cell carries many times that on
+every cell output, about as much as the first drawn array, and it was judged
+only alone, at fixed starve currents, against its own mean step. No bench put
+the drawn wiring into the loop, so the loop's rows passed on a line that is
+faster than the chip.
+
+A review run of the whole macro with the drawn array extracted (capacitance
+only) and every other block as its schematic showed the loop failing on the
+drawn line. With the control fully steered to the fast end, the line is longer
+than one period in the 400 and 200 MHz bands at tt and at ss_cold, and in the
+150 MHz band at tt. At tt and 400 MHz the closed loop stays at its fast rail,
+the pulse edges miss 0.5 LSB with edges missing, and the power exceeds 6 mW.
+No control gives D = T at tt in the DNL bench, and at ff_hot the step from
+phase 31 to the next phase 0 takes the DNL above 0.5 LSB. The same run with
+the schematic line gave the README's figures, so the line is what differs.
+
+The long step into phase 0 at ff_hot has a second cause in the netlists. The
+schematic hangs a stand-in for the selector inputs on the tap of cell -1,
+from which S is buffered, while the drawing has only its wiring there, and
+tap 31, from which E is buffered, also drives both selectors. The two taps
+that the loop aligns therefore carry unequal loads on the drawn line.
+
+No fix is in the product yet. The schematic's wire loads have to come from
+the extraction of the drawing, the cell and the drawing have to let the line
+reach one period at every corner with that wiring, and the S and E taps have
+to carry equal loads. Until then the loop's rows on the drawn line stand open
+under extracted_line_in_loop.

@@ -258,3 +258,22 @@ runs LATCH-1, gap runs GAP-1 and GAP-2, step run STEP-1, tuning runs TUNE-1), ou
   the restart is -30 ps, because vbn and vbp drift by about 4 mV while the line is idle, and the
   last ten errors stay within 7.5 ps. Closed; project row reference_gap. The first gap run
   (GAP-1) began the gap at period 35, before lock, and read 29.5 ps.
+
+Drawn line in the loop
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Every loop bench simulates the schematic line, whose wiring estimate is
+       far below the drawing's, so the loop cannot lock on the drawn line at tt.
+     - serious
+     - Wire loads from the drawing's extraction; not built yet.
+     - open item extracted_line_in_loop

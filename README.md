@@ -45,11 +45,14 @@ circuit with a maximum step of T/80 in every band; its 400 MHz figures equal CI-
 200 and 150 MHz figures are superseded (see the maximum step below). Runs CI-3 and CI-4 were
 the circuit before the window change.
 
-Which bands lock at every corner: the 200 MHz band ends within 0.998 to 1.001 T from every
-start at all three corners, with the error inside 10 ps at tt and from reset and the fast rail
-at ff_hot, and 11.0 to 17.9 ps, still converging, at ss_cold and from the slow rail at ff_hot.
-The 400 MHz band locks at tt only. The 150 MHz stretch band locks from reset at all three
-corners.
+Which bands lock at every corner: the loop figures below are from the schematic line,
+whose estimated wiring is far below that of the drawn array. On the drawn line the 400 and
+200 MHz bands do not reach one period at tt or at ss_cold, so the loop does not lock there, and
+the 150 MHz band does not reach one period at tt. On the schematic line the 200 MHz band ends
+within 0.998 to 1.001 T from every start at all three corners, with the error inside 10 ps at
+tt and from reset and the fast rail at ff_hot, and 11.0 to 17.9 ps, still converging, at
+ss_cold and from the slow rail at ff_hot. The 400 MHz band locks at tt only. The 150 MHz
+stretch band locks from reset at all three corners.
 
 Main function and power (pulse bench, from reset, ref at 55% duty, codes W = 1, 15, 16, 5 and
 a W = 7 code that wraps through phase 0, one period measured per code):
@@ -65,6 +68,9 @@ At ss_cold and ff_hot the 400 MHz line is not locked when the codes are measured
 1.02 and 0.99), which is most of the edge error there, and at ss_cold the function row is
 missed (it was 0.487 LSB in run CI-4, before the window change); the power row stands at tt
 only.
+
+On the drawn line at tt and 400 MHz the loop stays at its fast rail, the pulse edges miss the
+specification's 0.5 LSB with edges missing, and the power exceeds its 6 mW.
 
 Lock (lock bench, ref at 45% duty, 60 periods; start -1 is the fast control rail, 0 the
 enable reset after a supply ramp, +1 the slow rail, "stuck latch" the start with the duty
@@ -132,10 +138,12 @@ The guard's ten flip-flops are one subcircuit instantiated ten times; the lock r
 400 MHz from reset gave the same figures to the last printed digit before and after (run
 GUARD-1).
 
-Phase-step DNL at 400 MHz after mismatch (DNL bench, ten fixed-seed samples at tt, control
-found by a bracketing search for D = T, the steps taken from the seven-period search run that
-meets a 0.5 ps tolerance): 0.091 to 0.233 LSB, against a limit of 0.5 LSB. The search takes three
-or four runs a sample, where the secant search of run CI-4 took three to six and a final run.
+Phase-step DNL at 400 MHz after mismatch (DNL bench on the schematic line, ten fixed-seed
+samples at tt, control found by a bracketing search for D = T, the steps taken from the
+seven-period search run that meets a 0.5 ps tolerance): 0.091 to 0.233 LSB, against a limit of
+0.5 LSB. The search takes three or four runs a sample, where the secant search of run CI-4
+took three to six and a final run. On the drawn line no control gives D = T at tt, and at
+ff_hot the step from phase 31 to the next phase 0 takes the DNL above 0.5 LSB.
 
 Integrator stability (stability bench, double injection; the detector now takes vbn from the
 real starve bias and bias generator in the 400 MHz band):
@@ -224,9 +232,10 @@ with fixed starve currents (70 and 30 uA into starve_bias) and a 400 MHz line in
 | ss_cold | 0.073 | 133.6 ps | 0.1 LSB |
 | ff_hot | 0.093 | 76.5 ps | 0.1 LSB |
 
-The loop's rows are still judged on the schematic line with estimated wire loads, because
-the lock rows are not all met or at three recorded attempts yet; the extracted wiring of this
-drawing against the estimate has not been measured, and this stands on the open-items list.
+The loop's rows are still judged on the schematic line with estimated wire loads. The drawing
+carries many times the schematic's estimated wiring on every cell output, so the schematic line
+is faster than the chip, and the loop fails its rows on the drawn line (open item
+extracted_line_in_loop).
 
 ## Commands
 
