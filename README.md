@@ -69,8 +69,9 @@ At ss_cold and ff_hot the 400 MHz line is not locked when the codes are measured
 missed (it was 0.487 LSB in run CI-4, before the window change); the power row stands at tt
 only.
 
-On the drawn line at tt and 400 MHz the loop stays at its fast rail, the pulse edges miss the
-specification's 0.5 LSB with edges missing, and the power exceeds its 6 mW.
+On the drawn line at tt and 400 MHz the loop stays at its fast rail and misses the lock,
+static-error and ripple rows, the pulse edges miss the specification's 0.5 LSB with edges
+missing, and the power exceeds its 6 mW.
 
 Lock (lock bench, ref at 45% duty, 60 periods; start -1 is the fast control rail, 0 the
 enable reset after a supply ramp, +1 the slow rail, "stuck latch" the start with the duty
