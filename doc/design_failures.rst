@@ -135,8 +135,9 @@ pitches of Metal3, and gate and drain stubs that swing against each other ran
 side by side. With the first cut's tracks at minimum spacing the outputs had
 carried 24 fF. At a fixed starve current the extracted line's step was 125 ps
 against 72 ps for the schematic at tt, so the loop could not be signed off on
-it. The array is redrawn with short connections from each output to the next
-two cells and its tap buffer.
+it. A redraw with short connections from each output to the next two cells
+and its tap buffer followed, and was not kept (see "Compact array without the
+kit's PCells" below).
 
 Corner spread of the delay cell
 -------------------------------

@@ -353,6 +353,13 @@ specification or a project row. The 400 MHz band already steps at T/80; the lowe
 T/125 (run STEP-3). The next saving has to come from the loop itself: a loop that locks in
 fewer periods allows shorter runs, and the pulse bench spends 37 of its 52 periods on lock.
 
+The CPU time also depends on the host. Run CI-11 (`.ci/run` on a clean clone of commit
+3af8748, which changes only documents since CI-8, 2026-12-21, exit 0) printed the same lock
+and pulse figures as CI-8 but ran about 1.9 times slower on that session's eight-core machine:
+469.6 CPU minutes in 68.3 minutes of wall time, 19,194 s for the 25 lock runs, 903 to 1,491 s
+a pulse run and 3,503 s for the ten DNL samples. On a two-core machine of that speed CI would
+not finish within its 120 minutes.
+
 ## Open items
 
 `signoff/pending` lists every row that is not met, with its best figure, and every part of
