@@ -375,7 +375,7 @@ on each cell output (``CELL_WIRE_FF`` in scripts/gen_delay_line.py). The PCell
 array that was drawn again for the resized cell carries many times that on
 every cell output, about as much as the first drawn array, and it was judged
 only alone, at fixed starve currents, against its own mean step. No bench put
-the drawn wiring into the loop, so the loop's rows passed on a line that is
+the drawn wiring into the loop, so every loop figure came from a line that is
 faster than the chip.
 
 A review run of the whole macro with the drawn array extracted (capacitance
